@@ -1,11 +1,13 @@
-# GOLAR channel: benches, tests and sign-off
+# GOLAR channel: layout, benches, tests and sign-off
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function gain bandwidth overshoot noise range supply stability startup
 
-.PHONY: channel check signoff clean
+.PHONY: channel check layout signoff clean
 
 # every bench of the whole channel at the typical corner, figures printed
 channel:
@@ -14,8 +16,24 @@ channel:
 check:
 	$(PYTHON) -m pytest -q
 
-signoff:
+# drawn core, from the Magic script into build/layout
+layout: build/layout/golar_core.gds
+
+build/layout/golar_core.gds: $(wildcard layout/*.tcl)
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/golar_core.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "layout: magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
+
+signoff: layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# every bench once at each crossing corner, outside CI; table in build/crossings/table.md
+CROSSING_WORKERS ?= 4
+
+.PHONY: crossings
+crossings: $(if $(wildcard layout/*.tcl),layout)
+	$(PYTHON) -m crossings.run --workers $(CROSSING_WORKERS) --signoff "$(SIGNOFF)"
 
 clean:
 	rm -rf build .pytest_cache

@@ -10,19 +10,73 @@ SPICE = sorted((ROOT / "spice").glob("*.spice"))
 DECKS = sorted((ROOT / "benches").glob("*.sp"))
 
 
-def subckt_body(text, name):
-    match = re.search(rf"^\.subckt {name} .*?$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    assert match, f"no subckt {name}"
-    return [line.strip() for line in match.group(1).splitlines() if line.strip() and not line.startswith("*")]
+def logical_lines(text):
+    """Netlist lines with continuations joined and comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    return lines
 
 
-def test_probed_core_matches_the_core():
-    core = subckt_body((ROOT / "spice/golar_core.spice").read_text(), "golar_core")
-    probed = subckt_body((ROOT / "benches/stability.sp").read_text(), "golar_core_probed")
-    probe = [line for line in probed if line.split()[0].lower() in ("vtian", "itian")]
-    assert len(probe) == 2
-    rest = [line.replace(" probe_ret ", " vo ") for line in probed if line not in probe]
-    assert rest == core
+def subcircuits(text):
+    """Map each subcircuit name to the lines of its body."""
+    bodies = {}
+    name = None
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            name = words[1].lower()
+            bodies[name] = []
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name:
+            bodies[name].append(line)
+    return bodies
+
+
+def core_instance(path):
+    instances = [line.split() for line in logical_lines(path.read_text()) if re.match(r"^X\S*\s.*\bgolar_core$", line, re.I)]
+    assert len(instances) == 1, f"{path.name}: expected one golar_core instance"
+    return instances[0]
+
+
+CELLS = set().union(*(subcircuits(path.read_text()) for path in SPICE))
+
+
+def test_the_core_and_its_blocks_are_known():
+    assert {"golar_core", "golar_feedback", "golar_amplifier", "golar_divider", "golar_bias", "golar_follower"} <= CELLS
+
+
+# A bench that carried its own copy of the core or of a block would not see the drawn layout.
+@pytest.mark.parametrize("path", sorted((ROOT / "benches").glob("*.sp*")), ids=lambda path: path.name)
+def test_no_bench_defines_the_core_or_a_block(path):
+    for name, body in subcircuits(path.read_text()).items():
+        assert name not in CELLS, f"{path.name} defines {name}"
+        for line in body:
+            words = line.split()
+            if words[0][0].lower() == "x":
+                used = {word.lower() for word in words[1:] if "=" not in word}
+                assert not used & CELLS, f"{path.name}: subcircuit {name} instantiates {used & CELLS}"
+
+
+@pytest.mark.parametrize("path", [deck for deck in DECKS if deck.name != "stability.sp"], ids=lambda path: path.name)
+def test_benches_join_pd_and_pd_amp(path):
+    ports = core_instance(path)[1:-1]
+    assert len(ports) == 6
+    assert ports[3] == ports[4] == "pd"
+
+
+def test_stability_probe_sits_between_pd_and_pd_amp():
+    path = ROOT / "benches/stability.sp"
+    assert core_instance(path)[4:6] == ["pd", "pd_amp"]
+    lines = [line.split() for line in logical_lines(path.read_text())]
+    sources = {words[0].lower(): words[1:3] for words in lines if words[0].lower() in ("vtian", "itian")}
+    assert sources == {"vtian": ["pd_amp", "pd"], "itian": ["0", "pd"]}
+    photodiode = [words for words in lines if words[-1] == "golar_photodiode"]
+    assert len(photodiode) == 1 and photodiode[0][1] == "pd"
 
 
 @pytest.mark.parametrize("path", SPICE, ids=lambda path: path.name)
