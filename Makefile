@@ -2,12 +2,13 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function gain bandwidth overshoot noise range supply stability startup
 
-.PHONY: channel check layout signoff clean
+.PHONY: channel check layout plot-layout signoff clean
 
 # every bench of the whole channel at the typical corner, figures printed
 channel:
@@ -25,15 +26,22 @@ build/layout/golar_core.gds: $(wildcard layout/*.tcl)
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/golar_core.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { echo "layout: magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
 
+# picture of the drawn core for the datasheet, with KLayout's Python module
+plot-layout: doc/golar_core_layout.png
+
+doc/golar_core_layout.png: build/layout/golar_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
 signoff: layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
-# every bench once at each crossing corner, outside CI; table in build/crossings/table.md
+# every bench once at each crossing corner, outside CI; the table goes to doc/ with any failures
 CROSSING_WORKERS ?= 4
 
 .PHONY: crossings
-crossings: $(if $(wildcard layout/*.tcl),layout)
-	$(PYTHON) -m crossings.run --workers $(CROSSING_WORKERS) --signoff "$(SIGNOFF)"
+crossings: layout
+	@status=0; $(PYTHON) -m crossings.run --workers $(CROSSING_WORKERS) --signoff "$(SIGNOFF)" || status=$$?; \
+	if [ -s build/crossings/table.md ]; then cp build/crossings/table.md doc/crossings.md; fi; exit $$status
 
 clean:
 	rm -rf build .pytest_cache
