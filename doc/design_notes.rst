@@ -41,3 +41,28 @@ The tail fit failed on a flat tail
 ----------------------------------
 
 At ss_cold nothing drifts after a step, and at 6 ms the last undershoot of the -20 % step at 100 pA is still recovering by 0.2 mV. The unbounded exponential fit took that for the tail and extrapolated it back to the peak, which gave -86 %. The fit now takes a shortest time constant (``--tau-min 5m``). The adaptation time constant is at least 20 ms by design, and the ringing decays in about 0.5 ms. That record is kept in ``tests/cases`` as a test.
+
+Guard-ring contacts too close at the corner
+-------------------------------------------
+
+Drawn with contacts on two sides of its guard ring (bottom and right), every generated transistor gave Magic mcon.2 spacing errors where the two sides meet, twelve in all. The generator places the last contact of each side independently. The rings now have contacts on the bottom side only, and each source that must reach its ring (the mirror devices, the amplifier input, the load pair and the element) is tied to it on local interconnect.
+
+Generated transistors landed off their place
+--------------------------------------------
+
+The transistor generator places a new device by its guard ring's centreline and not by the point the box gives, so the first placement was off by a fraction of a micron in both axes and the straight wires missed their contacts. The layout script now reads each device's bounding box, which is symmetric about the device, and moves it onto the intended centre.
+
+No via4 on a MIM top plate
+--------------------------
+
+The vf top plates are joined on met5 across the rows beside C2. Magic refuses a via4 on a top plate over the plate's own via3 contacts ("Can't overlap those layers"), although the KLayout deck allows it. The met5 bars land on met4 tabs and bridges outside the capacitor area instead.
+
+vo coupled into vf at the field's corners
+-----------------------------------------
+
+The first field put a Cload plate 2 um from a C1 plate at each corner of the active array, which added 0.35 fF of vo to vf at each place, all of it across C2 in effect. A met4 line on vss now runs between the two plates. The field's vo to vf coupling outside C2 is 0.72 fF, and the whole core's about 1.8 fF, under the 2 fF (1 % of C2) that the layout allows. Most of what the transistor side adds is the element's own gate contacts over its vo well.
+
+The bandwidth margin shrank on the extracted core
+-------------------------------------------------
+
+On the schematic with estimated wire loads the bandwidth at 100 pA was 575 Hz at ss_hot. On the extracted core it is 528 Hz, 5.5 % above the 500 Hz limit, and the tt mismatch samples reach down to 525 Hz. The drawn core has 126 fF from vo to vss and 163 fF from vf to vss, where the schematic estimated 10 fF and 5 fF. About 9.5 fF of that comes from every MIM unit: Magic's extraction counts met4 over the unit's met3 bottom plate (84 aF/um2 and its fringe), although the capm plate lies between them on the same net as the met4. That is 57 fF on vo and 133 fF on vf, and 9.5 fF more across C2 and across Clead. With those amounts taken out of the extracted netlist by hand, one ngspice run of the ss_hot bench gave 550 Hz, so about 22 Hz of the loss is this overlap and the rest is real wiring on vo (about 69 fF of met3 round the field). We keep the extraction as signoff makes it, which errs on the slow side, and leave the circuit as it is, because raising the amplifier bias to win the margin back would move the overshoot at ff_cold (16.7 % on the -20 % step) toward its 25 % limit.

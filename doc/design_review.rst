@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who saw only the specification and the plan. They worked concrete cases through it by hand and reported the faults they could show. A second reading of the plan added one case, and a change to the plan made during the first transistor build (the phase-lead capacitor) was reviewed the same way. This table keeps the findings, what was done about each, and the run or test that covers it. Runs named here are ``signoff run signoff/golar.toml`` on the schematic at the five corners unless the entry says otherwise.
+The plan was reviewed before design work by reviewers who had no part in it and who saw only the specification and the plan. They worked concrete cases through it by hand and reported the faults they could show. A second reading of the plan added one case, and a change to the plan made during the first transistor build (the phase-lead capacitor) was reviewed the same way, as was the plan for drawing, extracting and modelling the core (L1 to L4). This table keeps the findings, what was done about each, and the run or test that covers it. Runs named here are ``signoff run signoff/golar.toml`` on the extracted core at the five corners unless the entry says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -14,11 +14,11 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R1. When hot, the dark current (about 180 pA for 1 pF at 70 C) dilutes a light step. At 20 pA a +10 % step reads 0.15 V per decade of light, and at 1 nA the gain loses 13 %.
      - Serious
      - The gain row stays per decade of light at 1 nA with the loss in its budget. The function row is taken per decade of diode current, with the dark current measured in the bench. The model will carry the dark current at every level.
-     - Gain bench at ss_hot and ff_hot (0.98 to 1.04 V/dec). Function bench at every corner (0.93 to 1.22 V/dec). The model sweep is pending.
+     - Gain bench at ss_hot and ff_hot (0.97 to 1.03 V/dec). Function bench at every corner (0.93 to 1.22 V/dec). The model sweep is pending.
    * - R2. A high-threshold element cannot charge vf at ss_cold, so start-up at 20 nA takes 0.2 to 5 s.
      - Serious
      - Standard-threshold pfet_01v8, 0.42 by 2 um. It passes about 60 pA at ss_cold with 0.65 V of drive. The follower, not a higher vf, carries the low-rail margin.
-     - Startup bench at ss_cold (4.4 ms at 20 pA, 2.9 ms at 20 nA). Function bench at ss_cold. The crossing run at slow and cold is pending.
+     - Startup bench at ss_cold (4.4 ms at 20 pA, 3.1 ms at 20 nA). Function bench at ss_cold. The crossing runs at slow and cold with 1.98 V and with capacitors low (4.6 ms and 4.4 ms, doc/crossings.md).
    * - R3. The element's junction and the simulator's gmin set the adaptation time constant, 8 to 30 ms at ff_hot, so a gain read at 2 ms loses up to 16 %.
      - Serious
      - A 200 fF C2 unit, a minimum vf diffusion, ``.option gmin=1e-15`` in every bench, and the gain read 1 ms after the edge.
@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R4. The element's capacitance sits across C2 and lowers A' at 0 C.
      - Serious
      - C1 is sized with the element, the phase-lead capacitor and the gate counted in A' (14 units for A' near 16). The element is 0.84 um2 of gate, under 10 fF.
-     - Gain bench at ss_cold (0.96 V/dec) and tt (1.07 V/dec).
+     - Gain bench at ss_cold (0.96 V/dec) and tt (1.06 V/dec).
    * - R5. The overshoot read against the end of the record is biased by the adaptation drift, so 22.6 % reads 25.4 % at ff_cold.
      - Serious
      - The settled level is a fit a + b exp(-t/tau) of the tail after the ringing, taken back to the peak time, with tau held above 5 ms so that a last ring on a flat tail is not fitted.
@@ -34,7 +34,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R6. The model bench's transistor run and capacitances could come from the schematic and miss the layout capacitance.
      - Serious
      - Once the core is drawn, its layout key goes into signoff/golar.toml so that every bench, the model bench included, simulates the extracted core.
-     - Pending: the layout and the model are not built yet.
+     - Every bench of signoff/golar.toml lists golar_core with its layout, so it simulates the core extracted by Magic. The model bench is pending with the model.
    * - The function staircase cannot wait for full adaptation at ss_cold.
      - Minor
      - Each level starts adapted at a tenth of its light, steps a decade and has 50 ms before its +10 % step.
@@ -46,11 +46,11 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - At 70 C the 100 pA level runs at about 280 pA of diode current, so Q drops and the dimmest level is not the worst when hot.
      - Minor
      - None needed for Q. In this build the hot corners also have the least bandwidth, because the amplifier pole falls with temperature (see the design notes).
-     - Bandwidth bench at ss_hot (575 Hz, the lowest corner).
+     - Bandwidth bench at ss_hot (528 Hz, the lowest corner).
    * - Overshoot was held only on the rising step. Q grows as the light falls, so a -20 % step ends at the less damped level. At the plan's Q of 1.17 a -20 % step at 100 pA overshoots about 27 %.
      - Serious
      - The overshoot bench also prints the -20 % steps, held to 25 % by the project's own rows overshoot_100p_down and overshoot_20n_down. The phase-lead capacitor keeps Q at 100 pA near 1 at the cold corners.
-     - Overshoot bench. Worst case -20 % at 100 pA, ff_cold, 18.4 %.
+     - Overshoot bench. Worst case -20 % at 100 pA, ff_cold, 16.7 %. The project's mismatch rows at tt (30 samples) reach 14.6 %.
    * - Change: the phase-lead capacitor. Built as planned, the loop at 20 pA broke into a rail-to-rail limit cycle after the 2 pA to 20 pA step, because the conducting element shunts C2 (design notes). One MIM unit from vf to pd now damps the dim levels. A reviewer outside the change rebuilt it from the plan and confirmed the limit cycle without Clead and none with it at tt, ss 0 C and ff 0 C.
      - Serious
      - Clead of one unit in golar_feedback, C1 of 14 units, six load units on vo.
@@ -62,8 +62,24 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - Change review, F2. Contrast noise at 100 pA is 0.35 % at tt and 0.67 % at 70 C, over the plan's budgets of 0.3 % and 0.5 %. The feedback transistor's noise in weak inversion is about 2.5 times 2qI in power. Clead does not change it at equal bandwidth.
      - Minor
      - The budget is read as about 0.7 % at the corners. The specification's 1 % holds. The model will take the feedback transistor's noise from a block .noise run instead of assuming 2qI.
-     - Noise bench (0.32 % to 0.67 %). The model part is pending.
+     - Noise bench (0.31 % to 0.64 %). The model part is pending.
    * - Change review, F3. The output distance from vss at 20 pA is 305 mV at tt and 283 mV at ff 70 C, under the plan's budgets of 400 mV and 300 mV.
      - Minor
      - None for now. The specification's 200 mV holds with 80 mV to spare, and a wider follower would win about 15 mV.
-     - Range bench (280 mV at ff_hot).
+     - Range bench (280 mV at ff_hot, 276 mV at the sf crossing).
+   * - L1. No stability probe fits into the flat extracted core. pd is one net inside the cell, so a probe between the photodiode and the pd port cuts no loop and the row has no figure, and a bench copy of the core is no longer possible once golar_core is the listed cell.
+     - Serious
+     - The loop is cut at the core's boundary. pd carries the feedback source and Clead, and pd_amp the amplifier gate, both labelled on metal and both ports of the schematic. Every bench joins them at the photodiode, and the stability bench puts Tian's probe between them.
+     - Stability bench on the extracted core (50.3 deg worst, ff_cold at 20 pA). On the schematic the new cut read within 0.25 deg of the old probe in the amplifier output. ``tests/test_benches.py`` fails if a bench defines the core or a block of it.
+   * - L2. A fault planted in the schematic alone tests nothing once the benches simulate the extracted layout.
+     - Serious
+     - lead_cap_to_ground is planted in spice/golar_feedback.spice and in the MIM field's slot map alike, and its build step draws the core again. The layout has its own fault, cascode_gate_on_mirror_bus, planted in the Magic script alone.
+     - Faults of both configurations. lead_cap_to_ground makes the function row read 23 V/dec at tt on the extracted core, and LVS of the patched views still matched in one run outside CI. cascode_gate_on_mirror_bus fails LVS.
+   * - L3. Block runs of the schematic cannot see the layout capacitance that the model row exists to catch, and the amplifier alone has no Cload.
+     - Moderate
+     - The model will take every parameter from runs of the flat extracted core. vf and vo are labelled in the top cell so that its probes reach them, also under a layout fault.
+     - The labels are in layout/golar_core.tcl. The model and its bench are pending (signoff/pending).
+   * - L4. Clead cannot sit symmetric about the centre of the field.
+     - Minor
+     - Clead sits west of C2 with a dummy in its mirror slot east of C2. The kit's MIM mismatch makes the offset negligible.
+     - The slot map in layout/golar_capacitors.tcl and LVS of signoff/golar_core.toml. The gain over 30 mismatch samples spreads 1.038 to 1.067 V/dec.
