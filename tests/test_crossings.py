@@ -1,4 +1,4 @@
-"""Crossing runner: judging figures against rows, the table, and the exit status."""
+"""Crossing runner: signoff's row lines collected into the table, and the exit status."""
 
 import sys
 import textwrap
@@ -7,112 +7,72 @@ from pathlib import Path
 
 import pytest
 
-from crossings.run import CONFIG, Limit, Run, judge, main, read_config, row_limits, worst
+from crossings.run import CONFIG, Run, collect, main, read_config
 
 ROOT = Path(__file__).resolve().parent.parent
 
-ROWS = [
-    {"name": "bandwidth", "figure": "bandwidth.bw_hz", "min": 500, "unit": "Hz"},
-    {"name": "bandwidth_mismatch", "figure": "bandwidth.bw_hz", "min": 500, "unit": "Hz", "samples": 30},
-    {"name": "overshoot", "figure": "overshoot.os_pct", "max": 25, "unit": "%"},
-    {"name": "stability", "figure": "stability.pm_deg", "min": 15, "unit": "deg"},
-    {"name": "gain", "figure": "gain.gain_vpd", "min": 0.5, "max": 1.5, "unit": "V/dec"},
-    {"name": "supply", "figure": "supply.idd_na", "max": 1000, "unit": "nA", "corners": ["tt"]},
-]
-LIMITS = row_limits(ROWS)
+
+def run(output, returncode=0, bench="bandwidth"):
+    return Run(bench, "ss_hot_cap_low", Path("/runs") / bench, returncode, output)
 
 
-def run(bench, log, returncode=0, output=""):
-    return Run(bench, "ss_hot_cap_low", Path("/runs") / bench, returncode, output, log)
+# collecting signoff's verdicts
+
+def test_met_and_missed_rows_in_either_order():
+    lines = [
+        "row overshoot_100p, missed: 31.2 % (at most 25) at ss_hot_cap_low",
+        "row overshoot_20n, met: 0.4 % (at most 25) at ss_hot_cap_low",
+    ]
+    for output in ("\n".join(lines), "\n".join(reversed(lines))):
+        results = {result.row: result for result in collect(run(output, returncode=1, bench="overshoot"))}
+        assert results["overshoot_100p"].status == "miss"
+        assert results["overshoot_100p"].detail == "31.2 % (at most 25) at ss_hot_cap_low"
+        assert results["overshoot_20n"].status == "pass"
+        assert len(results) == 2
 
 
-def only(results):
-    assert len(results) == 1
-    return results[0]
-
-
-# judging
-
-def test_known_pass_and_known_miss():
-    passed = only(judge(run("bandwidth", "bw_hz = 620.5\n"), LIMITS))
-    assert (passed.figure, passed.value, passed.limit, passed.status) == ("bw_hz", "620.5", "at least 500 Hz", "pass")
-    missed = only(judge(run("overshoot", "os_pct = 31.2\n", returncode=1), LIMITS))
-    assert (missed.value, missed.limit, missed.status) == ("31.2", "at most 25 %", "miss")
-
-
-def test_worst_of_several_values_is_judged():
-    result = only(judge(run("stability", "pm_deg = 90.4\npm_deg = 12.5\npm_deg = 48.7\n", returncode=1), LIMITS))
-    assert (result.value, result.status) == ("12.5 (worst of 3)", "miss")
-
-
-def test_missing_figure_fails():
-    result = only(judge(run("bandwidth", "bandwidth: no -3 dB point\nother = 3\n"), LIMITS))
-    assert (result.value, result.status) == ("no figure", "failed")
-
-
-@pytest.mark.parametrize("line", ["pm_deg = 4x.5", "pm_deg = nan", "pm_deg = ", "pm_deg = 48.7 deg"])
-def test_garbled_line_fails(line):
-    result = only(judge(run("stability", f"pm_deg = 60\n{line}\n"), LIMITS))
+def test_not_measured_row_fails():
+    output = "row bandwidth, not measured: 1 of 1 runs gave no value: at ss_hot_cap_low, ngspice: Error"
+    (result,) = collect(run(output, returncode=1))
     assert result.status == "failed"
-    assert result.value.startswith("garbled")
+    assert result.detail.startswith("1 of 1 runs gave no value")
 
 
-def test_exit_with_nothing_missed_is_a_failed_run():
-    result = only(judge(run("bandwidth", "bw_hz = 620\n", returncode=1), LIMITS))
+def test_run_without_row_lines_fails():
+    (result,) = collect(run("Traceback (most recent call last):\n  garbled", returncode=2))
+    assert (result.row, result.status) == ("", "failed")
+    assert result.detail == "signoff exit 2: Traceback (most recent call last):"
+    (empty,) = collect(run("", returncode=0))
+    assert empty.status == "failed"
+
+
+def test_exit_that_no_row_explains_fails_the_run():
+    (result,) = collect(run("row bandwidth, met: 620 Hz (at least 500) at ss_hot_cap_low", returncode=1))
     assert result.status == "failed"
-    voided = only(judge(run("overshoot", "os_pct = 31\n", returncode=1, output="row overshoot, not measured"), LIMITS))
-    assert voided.status == "failed"
+    (crashed,) = collect(run("row bandwidth, met: 620 Hz (at least 500) at ss_hot_cap_low", returncode=3))
+    assert crashed.status == "failed"
 
 
-def test_typical_row_is_marked_as_such():
-    result = only(judge(run("supply", "idd_na = 39\n"), LIMITS))
-    assert (result.limit, result.status) == ("at most 1000 nA, typical row", "pass")
-
-
-def test_lone_max_is_not_met_by_a_negative_figure():
-    assert only(judge(run("overshoot", "os_pct = -3\n", returncode=1), LIMITS)).status == "miss"
-
-
-@pytest.mark.parametrize(
-    "values, limit, expected",
-    [
-        ([48.7, 90.4], Limit(low=15), 48.7),
-        ([12.9, 0.6], Limit(high=25), 12.9),
-        ([1.25, 0.75], Limit(0.5, 1.5), 0.75),
-        ([1.75, 0.25], Limit(0.5, 1.5), 0.25),
-        ([1.45, 0.9], Limit(0.5, 1.5), 1.45),
-    ],
-)
-def test_worst_does_not_depend_on_order(values, limit, expected):
-    assert worst(values, limit) == expected
-    assert worst(list(reversed(values)), limit) == expected
-
-
-def test_mismatch_rows_do_not_judge_single_runs():
-    assert LIMITS["bandwidth.bw_hz"] == Limit(500, None, "Hz")
+@pytest.mark.parametrize("line", ["row bandwidth met 620 Hz", "rows bandwidth, met: 620", "bw_hz = 620"])
+def test_garbled_row_line_is_not_taken_for_a_verdict(line):
+    (result,) = collect(run(line, returncode=0))
+    assert result.status == "failed"
 
 
 # the project's configuration
 
-def test_limits_come_from_the_locked_file_and_the_project_rows():
-    config = read_config(CONFIG)
-    limits = row_limits(config.rows)
-    locked = tomllib.loads((ROOT / "signoff/golar.limits.toml").read_text())
-    for row in locked["spec"]:
-        if not row.get("samples") and not row.get("corners"):
-            limit = limits[row["figure"]]
-            assert (limit.low, limit.high) == (row.get("min"), row.get("max")), row["name"]
-    assert limits["overshoot.os_100p_down_pct"].high == 25
-    assert "stability" in config.benches
+def test_crossings_include_the_channel_benches():
+    crossings, benches = read_config(CONFIG)
+    assert {"function", "gain", "bandwidth", "overshoot", "stability", "startup"} <= set(benches)
+    assert len(crossings) >= 4
 
 
 def test_crossings_are_not_the_ci_corners():
-    config = read_config(CONFIG)
+    crossings, _ = read_config(CONFIG)
     locked = tomllib.loads((ROOT / "signoff/golar.limits.toml").read_text())
     fields = ("process", "vdd", "temp", "res", "cap")
     ci = {tuple(corner.get(field) for field in fields) for corner in locked["corner"]}
-    assert len(config.crossings) >= 4
-    for name, corner in config.crossings.items():
+    for name, corner in crossings.items():
         assert tuple(corner.get(field) for field in fields) not in ci, name
         assert 1.62 <= corner["vdd"] <= 1.98 and 0 <= corner["temp"] <= 70, name
 
@@ -121,31 +81,24 @@ def test_crossings_are_not_the_ci_corners():
 
 FAKE_SIGNOFF = """
 import sys
-from pathlib import Path
 arguments = sys.argv[1:]
 bench = arguments[2]
 corner = arguments[arguments.index("--corner") + 1]
-out = Path(arguments[arguments.index("--out") + 1])
-folder = out / "spec" / bench / corner
-folder.mkdir(parents=True, exist_ok=True)
 if bench == "crash":
-    (folder / "run.log").write_text("Error: unknown subckt\\n")
-    print(f"row crash, not measured: at {corner}")
+    print(f"row crash, not measured: 1 of 1 runs gave no value: at {corner}, ngspice: Error")
     sys.exit(1)
 value = {"fine": 7, "edge": 7 if corner == "warm" else 12}[bench]
-(folder / "run.log").write_text(f"x = {value}\\n")
+status = "met" if value <= 10 else "missed"
+print(f"row {bench}, {status}: {value} (at most 10) at {corner}")
 sys.exit(0 if value <= 10 else 1)
 """
 
 
 def fake_project(tmp_path, benches):
     (tmp_path / "fake_signoff.py").write_text(FAKE_SIGNOFF)
-    (tmp_path / "limits.toml").write_text(
-        "".join(f'[[spec]]\nname = "{bench}"\nfigure = "{bench}.x"\nmax = 10\n\n' for bench in benches)
-    )
     bench_entries = "".join(f'[[bench]]\nname = "{bench}"\n\n' for bench in benches)
     (tmp_path / "crossings.toml").write_text(
-        f'include = "{tmp_path / "limits.toml"}"\n\n{bench_entries}'
+        bench_entries
         + textwrap.dedent(
             """
             [[corner]]
@@ -179,7 +132,7 @@ def test_a_miss_is_listed_and_does_not_fail(tmp_path):
     assert main(fake_project(tmp_path, ["fine", "edge"])) == 0
     rows = table_rows(tmp_path)
     assert len(rows) == 4
-    assert any("| edge | x | cool | 12 | at most 10 | miss |" in row for row in rows)
+    assert any("| edge | cool | edge | miss | 12 (at most 10) at cool |" in row for row in rows)
     assert sum("| pass |" in row for row in rows) == 3
     assert (tmp_path / "out/cool/edge/sim.log").exists()
 
@@ -188,5 +141,16 @@ def test_a_failed_run_is_listed_and_fails(tmp_path):
     assert main(fake_project(tmp_path, ["fine", "crash"])) == 1
     rows = table_rows(tmp_path)
     assert len(rows) == 4
-    assert sum("| crash | x |" in row and "| failed |" in row for row in rows) == 2
-    assert "- crash at warm: row crash, not measured" in (tmp_path / "out/table.md").read_text()
+    assert sum("| crash |" in row and "| failed |" in row for row in rows) == 2
+
+
+def test_missing_signoff_fails(tmp_path):
+    arguments = fake_project(tmp_path, ["fine"])
+    arguments[arguments.index("--signoff") + 1] = str(tmp_path / "no_such_command")
+    assert main(arguments) == 1
+    assert all("| failed |" in row for row in table_rows(tmp_path))
+
+
+def test_configuration_without_crossings_fails(tmp_path):
+    (tmp_path / "empty.toml").write_text('[[bench]]\nname = "fine"\n')
+    assert main(["--config", str(tmp_path / "empty.toml"), "--out", str(tmp_path / "out")]) == 1
