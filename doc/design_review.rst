@@ -82,4 +82,4 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - L4. Clead cannot sit symmetric about the centre of the field.
      - Minor
      - Clead sits west of C2 with a dummy in its mirror slot east of C2. The kit's MIM mismatch makes the offset negligible.
-     - The slot map in layout/golar_capacitors.tcl and LVS of signoff/golar_core.toml. The gain over 30 mismatch samples spreads 1.038 to 1.067 V/dec.
+     - The slot map in layout/golar_core.tcl and LVS of signoff/golar_core.toml. The gain over 30 mismatch samples spreads 1.038 to 1.067 V/dec.

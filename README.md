@@ -125,7 +125,7 @@ The two planted faults are patches in tests/faults/. lead_cap_to_ground moves Cl
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and golar_core |
-| layout/ | the Magic script of the core (golar_core.tcl, with the MIM field in golar_capacitors.tcl) and the picture script |
+| layout/ | the Magic script of the core (golar_core.tcl, MIM field and transistors) and the picture script |
 | benches/ | the ngspice testbenches and the bench photodiode |
 | measure/ | the measurement scripts that benches run after ngspice (tail fit, -3 dB search, noise integral, Tian loop gain, start-up time) |
 | crossings/ | the crossing corners and the script that runs and judges them |
