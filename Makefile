@@ -38,6 +38,13 @@ signoff: layout
 # every bench once at each crossing corner, outside CI; the table goes to doc/ with any failures
 CROSSING_WORKERS ?= 4
 
+# the model and the extracted channel over the light range at every corner, outside CI
+MODEL_WORKERS ?= 3
+
+.PHONY: model-sweep
+model-sweep: layout
+	$(PYTHON) -m model.sweep --workers $(MODEL_WORKERS) --signoff "$(SIGNOFF)"
+
 .PHONY: crossings
 crossings: layout
 	@status=0; $(PYTHON) -m crossings.run --workers $(CROSSING_WORKERS) --signoff "$(SIGNOFF)" || status=$$?; \
@@ -45,3 +52,29 @@ crossings: layout
 
 clean:
 	rm -rf build .pytest_cache
+
+# datasheet: overshoot runs of the extracted core into build/datasheet, then the curves and the row table.
+# It reads what make signoff and make model-sweep left in build/ and runs neither.
+DATASHEET_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+DATASHEET_INPUTS := build/layout/golar_core.gds build/model/sweep.csv build/model/noise_tt_100p.csv \
+	$(foreach config,$(CONFIGS),$(addprefix build/signoff/$(basename $(notdir $(config)))/spec/,table.md values.csv))
+
+.PHONY: datasheet datasheet-inputs datasheet-steps
+datasheet: datasheet-steps
+	$(PYTHON) -m datasheet.curves steps --runs build/datasheet --corners "$(DATASHEET_CORNERS)" --out doc/golar_steps.png
+	$(PYTHON) -m datasheet.curves light --sweep build/model/sweep.csv --out doc/golar_vs_light.png
+	$(PYTHON) -m datasheet.curves noise --noise build/model/noise_tt_100p.csv --out doc/golar_noise_spectrum.png
+	$(PYTHON) -m datasheet.rows --doc doc/datasheet.md $(CONFIGS)
+
+datasheet-inputs:
+	@missing=""; for file in $(DATASHEET_INPUTS); do test -s $$file || missing="$$missing $$file"; done; \
+	if [ -n "$$missing" ]; then echo "datasheet: missing$$missing (run make signoff and make model-sweep first)"; exit 1; fi
+
+# corners only: the curves leave the mismatch samples out
+datasheet-steps: datasheet-inputs
+	@mkdir -p build/datasheet
+	@for corner in $(DATASHEET_CORNERS); do \
+	  echo "overshoot at $$corner"; \
+	  $(SIGNOFF) sim signoff/golar.toml overshoot --corner $$corner --samples 0 -j 1 --out build/datasheet/overshoot_$$corner \
+	    > build/datasheet/overshoot_$$corner.log 2>&1 || { tail -20 build/datasheet/overshoot_$$corner.log; exit 1; }; \
+	done

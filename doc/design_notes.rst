@@ -66,3 +66,23 @@ The bandwidth margin shrank on the extracted core
 -------------------------------------------------
 
 On the schematic with estimated wire loads the bandwidth at 100 pA was 575 Hz at ss_hot. On the extracted core it is 528 Hz, 5.5 % above the 500 Hz limit, and the tt mismatch samples reach down to 525 Hz. The drawn core has 126 fF from vo to vss and 163 fF from vf to vss, where the schematic estimated 10 fF and 5 fF. About 9.5 fF of that comes from every MIM unit: Magic's extraction counts met4 over the unit's met3 bottom plate (84 aF/um2 and its fringe), although the capm plate lies between them on the same net as the met4. That is 57 fF on vo and 133 fF on vf, and 9.5 fF more across C2 and across Clead. With those amounts taken out of the extracted netlist by hand, one ngspice run of the ss_hot bench gave 550 Hz, so about 22 Hz of the loss is this overlap and the rest is real wiring on vo (about 69 fF of met3 round the field). We keep the extraction as signoff makes it, which errs on the slow side, and leave the circuit as it is, because raising the amplifier bias to win the margin back would move the overshoot at ff_cold (16.7 % on the -20 % step) toward its 25 % limit.
+
+The model bench read the feedback transistor's noise eight decades low
+-----------------------------------------------------------------------
+
+The first noise fixture fed pd its operating current from vdd instead of drawing it to ground. With two sources pushing current into pd and nothing pulling it down, pd rose until the feedback transistor was off, and the short-circuit noise current at pd came out near 1e-36 A2/Hz and rising with frequency, the signature of a capacitor and not of a channel. The fixture now sinks the current from pd as the photodiode does, and reads about 7.5e-29 A2/Hz at tt and 100 pA above the flicker corner, 2.3 times 2q(I + Id). The extraction's tests build a circuit that is exactly the model and check that every parameter comes back with its sign.
+
+vo is not one element near 10 kHz
+---------------------------------
+
+The first fit of each admittance as g + j omega C used the plain least squares, and the vo node missed by 12 %. The follower gives vo a small negative input conductance at high frequency (its source sees 0.5 pF), which dragged the fitted g of 87 pS toward zero, although it is three orders below omega C there. The fit now weights each frequency by 1/|y|^2, so the conductance is taken where it shows, and every element is still held to 5 % over 10 Hz to 10 kHz.
+
+The slope of an exponential from a quadratic
+--------------------------------------------
+
+gmf and gs first came from a quadratic over the whole DC sweep, ±5 mV around the operating point. The cubic term of an exponential with a 32 mV scale leans on the fitted slope by about 0.3 %. The fit now uses the seven points nearest the operating point (±1.5 mV), which leaves about 0.03 %.
+
+Why the model's fault moves bandwidth and not the dim-light overshoot
+----------------------------------------------------------------------
+
+The model at 20 pA shows how little the damping there depends on the amplifier. Halving or doubling gm, or Co, or C1, moves Q at 20 pA by under 10 %, because the source conductance term and the lead term of omega0/Q trade against each other. Only Clead and the photodiode node's capacitance move it much (Clead left out gives Q of 2 and 40 to 50 % overshoot, and Cp 1.5 times larger gives 24 %). A slip in the amplifier bias therefore shows first in the bandwidth at 100 pA, and the planted fault amplifier_bias_half is held to the model's bandwidth row.

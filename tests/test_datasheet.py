@@ -1,0 +1,324 @@
+"""Datasheet generation: the row table from signoff's files, and the curve script's inputs."""
+
+import textwrap
+from types import SimpleNamespace
+
+import pytest
+
+from datasheet import DatasheetError, curves, rows
+
+CONFIG = """\
+include = "signoff/demo.limits.toml"
+
+[library]
+cells = ["golar_core"]
+layout = "build/layout/{cell}.gds"
+
+[[bench]]
+name = "bandwidth"
+deck = "benches/bandwidth.sp"
+
+[[bench]]
+name = "overshoot"
+deck = "benches/overshoot.sp"
+
+[[bench]]
+name = "gain"
+deck = "benches/gain.sp"
+
+[[bench]]
+name = "model"
+command = "python3 -m model.bench"
+cell = "golar_core"
+"""
+
+LIMITS = """\
+kind = "models"
+
+[[spec]]
+name = "bandwidth"
+about = "Bandwidth at 100 pA"
+figure = "bandwidth.bw_hz"
+min = 500
+unit = "Hz"
+
+[[spec]]
+name = "overshoot"
+about = "Overshoot on a +20 % step"
+figure = "overshoot.os_pct"
+max = 25
+unit = "%"
+
+[[spec]]
+name = "gain"
+about = "Transient gain at 1 nA"
+figure = "gain.gain_vpd"
+min = 0.5
+max = 1.5
+unit = "V/dec"
+
+[[spec]]
+name = "model_bandwidth"
+about = "Model bandwidth against the transistors"
+figure = "model.bw_error_pct"
+min = -20
+max = 20
+unit = "%"
+"""
+
+TABLE = """\
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Bandwidth at 100 pA | at least 500 | 527.59 | Hz | ss_hot | 527.59 | 725.19 | met |
+| Overshoot on a +20 % step | at most 25 | 16.705 | % | ff_cold | 0.989 | 16.705 | met |
+| Transient gain at 1 nA | at least 0.5, at most 1.5 | 1.2226 | V/dec | ss_hot | 0.93058 | 1.2226 | met |
+| Model bandwidth against the transistors | at least -20, at most 20 |  | % |  |  |  | not measured |
+"""
+
+VALUES = [
+    "bandwidth,tt,612.3,Hz,configured",
+    "bandwidth,tt,640.0,Hz,configured",
+    "bandwidth,ss_hot,527.591,Hz,configured",
+    "bandwidth,ff_cold,725.19,Hz,configured",
+    "overshoot,tt,13.7328,%,configured",
+    "overshoot,ff_cold,16.7054,%,configured",
+    "overshoot,ss_hot,0.989,%,configured",
+    "gain,tt,1.0579,V/dec,configured",
+    "gain,ss_cold,0.93058,V/dec,configured",
+    "gain,ss_hot,1.22259,V/dec,configured",
+]
+
+DOC = (
+    "# Demo\r\n\r\nBefore the table, kept as it is.  \n"
+    f"{rows.START}\n"
+    "| stale | table |\n"
+    f"{rows.END}\n"
+    "After the table, with no newline at the end"
+)
+
+
+def project(tmp_path, table=TABLE, values=None, doc=DOC):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff/demo.toml").write_text(CONFIG)
+    (tmp_path / "signoff/demo.limits.toml").write_text(LIMITS)
+    spec = tmp_path / "build/signoff/demo/spec"
+    spec.mkdir(parents=True)
+    (spec / "table.md").write_text(table)
+    lines = VALUES if values is None else values
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc/datasheet.md").write_bytes(doc.encode())
+    return spec
+
+
+def generated(tmp_path):
+    sections = rows.update("doc/datasheet.md", ["signoff/demo.toml"], root=tmp_path)
+    ((run, table),) = sections
+    assert run == "signoff run signoff/demo.toml"
+    return {row.name: row for row in table}
+
+
+# typical, worst and margin
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_typical_worst_and_margin_whatever_the_order(tmp_path, order):
+    project(tmp_path, values=VALUES[::order])
+    table = generated(tmp_path)
+
+    bandwidth = table["bandwidth"]
+    assert (bandwidth.typical, bandwidth.worst, bandwidth.where) == ("612 to 640", "528", "ss_hot")
+    assert bandwidth.margin == "5.52 %"
+    assert bandwidth.limit == "500 or more"
+
+    overshoot = table["overshoot"]
+    assert (overshoot.typical, overshoot.worst, overshoot.where) == ("13.7", "16.7", "ff_cold")
+    assert overshoot.margin == "33.2 %"
+    assert overshoot.limit == "25 or less"
+
+    gain = table["gain"]
+    assert (gain.worst, gain.where, gain.margin) == ("1.22", "ss_hot", "18.5 %")
+    assert gain.limit == "0.5 to 1.5"
+    assert {row.source for row in table.values()} == {"extracted layout", "model against extracted layout"}
+    assert [row.status for row in table.values()] == ["met", "met", "met", "not measured"]
+
+
+def test_pending_row_stays_listed_without_a_figure(tmp_path):
+    project(tmp_path)
+    model = generated(tmp_path)["model_bandwidth"]
+    assert model.status == "not measured"
+    assert model.source == "model against extracted layout"
+    assert (model.typical, model.worst, model.margin) == (rows.NO_FIGURE,) * 3
+    text = (tmp_path / "doc/datasheet.md").read_text()
+    assert "| model_bandwidth | Model bandwidth against the transistors | -20 to 20 | % |" in text
+
+
+def test_margin_in_the_unit_about_zero():
+    limit = rows.Limit(-20.0, 20.0, "-20", "20")
+    assert rows.margin_text(-8.0, limit, "%") == "12.0 points"
+    assert rows.margin_text(0.4, rows.Limit(None, 0.0, "", "0"), "mV") == "-0.400 mV"
+
+
+def test_rows_come_from_the_files(tmp_path):
+    table = TABLE.replace("| Overshoot on a +20 % step | at most 25 | 16.705 | % | ff_cold | 0.989 | 16.705 | met |\n", "")
+    project(tmp_path, table=table, values=[line for line in VALUES if not line.startswith("overshoot")])
+    assert list(generated(tmp_path)) == ["bandwidth", "gain", "model_bandwidth"]
+
+
+# the block between the markers
+
+def test_block_replaced_and_the_rest_kept_byte_for_byte(tmp_path):
+    project(tmp_path)
+    generated(tmp_path)
+    text = (tmp_path / "doc/datasheet.md").read_bytes().decode()
+    head, _, rest = DOC.partition(rows.START + "\n")
+    _, _, tail = rest.partition(rows.END)
+    assert text.startswith(head + rows.START + "\n")
+    assert text.endswith(rows.END + tail)
+    block = text[len(head) + len(rows.START) + 1:-len(rows.END + tail)]
+    assert "stale" not in block
+    assert "From `signoff run signoff/demo.toml`." in block
+    assert sum(line.startswith("| ") for line in block.splitlines()) == 5
+
+    again = (tmp_path / "doc/datasheet.md").read_bytes()
+    generated(tmp_path)
+    assert (tmp_path / "doc/datasheet.md").read_bytes() == again
+
+
+@pytest.mark.parametrize("doc", ["no markers at all\n", f"{rows.END}\n{rows.START}\n", f"{rows.START}\n{rows.START}\n{rows.END}\n"])
+def test_markers_missing_or_out_of_order_fail(tmp_path, doc):
+    project(tmp_path, doc=doc)
+    with pytest.raises(DatasheetError):
+        generated(tmp_path)
+    assert (tmp_path / "doc/datasheet.md").read_text() == doc
+
+
+# missing and garbled inputs
+
+@pytest.mark.parametrize("name", ["table.md", "values.csv"])
+def test_missing_file_fails_with_one_line(tmp_path, capsys, monkeypatch, name):
+    spec = project(tmp_path)
+    (spec / name).unlink()
+    monkeypatch.setattr(rows, "ROOT", tmp_path)
+    assert rows.main(["signoff/demo.toml"]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and "no such file" in error and name in error
+    assert "stale" in (tmp_path / "doc/datasheet.md").read_text()
+
+
+@pytest.mark.parametrize("table", [
+    TABLE.replace("| 527.59 | Hz | ss_hot |", "| 527.59 | Hz |"),
+    TABLE.replace("| 527.59 | Hz |", "| fast | Hz |"),
+    TABLE.replace("at most 25", "below 25"),
+    TABLE.replace("| Row | Limit |", "| Name | Limit |"),
+    TABLE.replace("Overshoot on a +20 % step", "Overshoot on a step"),
+    TABLE.replace("| 16.705 | % | ff_cold |", "| 12.5 | % | ff_cold |"),
+    TABLE + "a line that is no table\n",
+])
+def test_garbled_table_fails(tmp_path, table):
+    project(tmp_path, table=table)
+    with pytest.raises(DatasheetError):
+        generated(tmp_path)
+
+
+@pytest.mark.parametrize("line", [
+    "bandwidth,tt,612.3,Hz",
+    "bandwidth,tt,612.3,Hz,configured,extra",
+    "bandwidth,tt,fast,Hz,configured",
+    "bandwidth,tt,nan,Hz,configured",
+    "bandwidth,tt,,Hz,configured",
+    "bandwidth,tt,612.3,kHz,configured",
+    "noise,tt,0.3,%,configured",
+])
+def test_garbled_values_fail(tmp_path, line):
+    project(tmp_path, values=VALUES + [line])
+    with pytest.raises(DatasheetError):
+        generated(tmp_path)
+
+
+def test_figures_never_blank(tmp_path):
+    project(tmp_path)
+    generated(tmp_path)
+    text = (tmp_path / "doc/datasheet.md").read_text()
+    for line in text.splitlines():
+        if line.startswith("| ") and not line.startswith("| Row"):
+            assert "|  |" not in line
+
+
+def test_number_format():
+    assert [rows.fmt(value) for value in (0, 1540.9, 527.591, 1.0579, 0.48758, -0.28)] == [
+        "0", "1541", "528", "1.06", "0.488", "-0.280"
+    ]
+
+
+# curve script inputs
+
+SWEEP_HEADER = ",".join(curves.SWEEP_COLUMNS)
+
+
+def sweep_line(corner, light, status="ok", figures=None):
+    cells = [corner, f"{light:g}", "1e-12", status]
+    cells += [f"{value:g}" for value in (figures or [1.0, 1.0, 600, 500, 1.0, 10, 14, 0.3])]
+    cells += ["", "", "", "", "", ""] if figures is None else [""] * 6
+    return ",".join(cells)
+
+
+def test_missing_sweep_fails_clearly(tmp_path, capsys):
+    assert curves.main(["light", "--sweep", str(tmp_path / "sweep.csv"), "--out", str(tmp_path / "light.png")]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and "sweep.csv: no such file" in error
+    assert not (tmp_path / "light.png").exists()
+
+
+@pytest.mark.parametrize("header", [
+    SWEEP_HEADER + ",extra_pct",
+    SWEEP_HEADER.replace(",noise_pct", ""),
+    SWEEP_HEADER.replace("bw_hz", "bandwidth_hz"),
+    SWEEP_HEADER + ",bw_hz",
+])
+def test_sweep_with_unknown_columns_fails(tmp_path, capsys, header):
+    path = tmp_path / "sweep.csv"
+    path.write_text(header + "\n" + sweep_line("tt", 1e-10) + "\n")
+    assert curves.main(["light", "--sweep", str(path), "--out", str(tmp_path / "light.png")]) == 1
+    assert "not the expected columns" in capsys.readouterr().err
+    assert not (tmp_path / "light.png").exists()
+
+
+def test_sweep_with_a_failed_level_is_plotted_and_listed(tmp_path, capsys):
+    path = tmp_path / "sweep.csv"
+    failed = "tt,2e-11,1e-12,ngspice: timestep too small" + "," * 14
+    path.write_text("\n".join([SWEEP_HEADER, failed, sweep_line("tt", 1e-10), sweep_line("tt", 1e-9)]) + "\n")
+    out = tmp_path / "light.png"
+    assert curves.main(["light", "--sweep", str(path), "--out", str(out)]) == 0
+    assert out.read_bytes().startswith(b"\x89PNG")
+    assert "tt at 20 pA failed: ngspice: timestep too small" in capsys.readouterr().out
+
+
+def test_sweep_with_a_garbled_figure_fails(tmp_path):
+    path = tmp_path / "sweep.csv"
+    path.write_text(SWEEP_HEADER + "\n" + sweep_line("tt", 1e-10).replace(",600,", ",fast,") + "\n")
+    with pytest.raises(DatasheetError, match="bw_hz"):
+        curves.read_sweep(path)
+
+
+def test_noise_table_needs_its_columns(tmp_path):
+    path = tmp_path / "noise.csv"
+    path.write_text(textwrap.dedent("""\
+        freq_hz,model_out,model_shot,model_feedback,sim_out
+        1,1e-4,5e-5,5e-5,1e-4
+    """))
+    with pytest.raises(DatasheetError, match="missing model_amplifier"):
+        curves.read_noise(path)
+
+
+def test_missing_step_run_fails(tmp_path, capsys):
+    assert curves.main(["steps", "--runs", str(tmp_path), "--corners", "tt", "--out", str(tmp_path / "s.png")]) == 1
+    assert "overshoot_0.1_1.2.txt: no such file" in capsys.readouterr().err
+
+
+def test_the_model_benchs_own_figures_and_its_agreement_are_told_apart():
+    config = SimpleNamespace(has_layout=True, benches={"model": {"command": "python3 -m model.bench"},
+                                                       "gain": {"deck": "benches/gain.sp"}})
+    assert rows.source_text(config, {"figure": "model.bw_error_pct"}, ["configured"]) == "model against extracted layout"
+    assert rows.source_text(config, {"figure": "model.bw_100p_hz"}, ["configured"]) == "model, from the extracted layout"
+    assert rows.source_text(config, {"figure": "gain.gain_vpd"}, ["configured"]) == "extracted layout"
+    assert rows.source_text(config, {"figure": "gain.gain_vpd"}, ["schematic"]) == "schematic"

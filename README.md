@@ -2,7 +2,7 @@
 
 GOLAR is one channel of a continuous-time adaptive logarithmic photoreceptor for SKY130, built from 1.8 V devices and specified from 1.62 to 1.98 V and 0 to 70 C. It turns the current of an on-die n-well photodiode into a voltage that moves about 1 V for each decade of light on short time scales, while an expansive adaptive element pulls the operating point back on long ones. A microcontroller that wakes when light changes watches the output. The receptor is the adaptive circuit of Delbruck's thesis (Investigations of Analog VLSI Visual Transduction and Motion Processing, chapter 2): a feedback transistor from the photodiode node, a cascoded inverting amplifier, and a MIM capacitive divider with the expansive element across its upper capacitor, which sets the gain.
 
-The channel is hand-written SPICE for ngspice, and its core is drawn in Magic from the kit's device generators. Every bench simulates the extracted core at five corners. The Python model is not written yet (see Status).
+The channel is hand-written SPICE for ngspice, and its core is drawn in Magic from the kit's device generators. Every bench simulates the extracted core at five corners. A Python model of the loop takes its parameters from open-loop runs of the same extracted core and agrees with it within 0.2 % on bandwidth. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -85,11 +85,17 @@ Every figure below was simulated on the extracted core (Magic, capacitance only)
 | Supply current at 20 nA, with the bench bias | 1000 nA or less | 39 nA | tt | 961 nA | typical only |
 | Loop phase margin at 20 pA, 100 pA, 1 nA, 20 nA | 15 deg or more | 50.3 deg | ff_cold, 20 pA | 35.3 deg | 50.3 to 90.6 |
 | Start-up after a 100 us supply ramp, 20 pA and 20 nA | 50 ms or less | 4.5 ms | tt, 20 pA | 45.5 ms | 0.9 to 4.5 |
-| Model bandwidth against the transistors | within 20 % | not measured | | | the model is not built |
+| Model bandwidth at 100 pA against the transistors | within 20 % | +0.14 % | ss_hot | 19.9 points | -0.04 to +0.14 |
+| Model bandwidth at 100 pA | 500 Hz or more | 527 Hz | ss_hot | 5.4 % | 527 to 725 |
+| Model overshoot, +20 % and -20 % steps at 20 pA | 25 % or less | 19.3 % | ff_cold, -20 % | 5.7 points | 2.6 to 19.3 |
 
-The -20 % overshoot rows and the mismatch rows on bandwidth and overshoot are the project's own. The specification's overshoot rows take the +20 % step, but Q rises as the light falls, so the falling step is the less damped one. Q at 100 pA also sits in a narrow window between the bandwidth and overshoot rows and is set by mirror ratios and capacitor units, so those rows run mismatch as well.
+The -20 % overshoot rows, the mismatch rows on bandwidth and overshoot, and the model's bandwidth and 20 pA overshoot rows are the project's own. The specification's overshoot rows take the +20 % step, but Q rises as the light falls, so the falling step is the less damped one. Q at 100 pA also sits in a narrow window between the bandwidth and overshoot rows and is set by mirror ratios and capacitor units, so those rows run mismatch as well.
 
 On the schematic with estimated wire loads the bandwidth was 575 Hz at ss_hot. The drawn core's capacitance on vo and vf takes it to 528 Hz, and about 22 Hz of that loss comes from the MIM overlap that Magic extracts (one ngspice run of the ss_hot bench with that overlap taken out of the extracted netlist gave 550 Hz).
+
+### Model
+
+model/receptor.py writes the loop as Kirchhoff's current law at pd, vf and vo, with the phase-lead capacitor between vf and pd, the dark current at every level, the follower as one pole, and the noise of the light and dark currents, the feedback transistor and the amplifier. model/extract.py takes every parameter from open-loop runs of the extracted core at the corner and light level: two DC sweeps of the feedback transistor with pd held and vf forced, three .ac runs that drive one of pd, vf and vo with the other two held, and a .noise run with pd fed by a noiseless current. The model bench (`python3 -m model.bench`, a command bench of signoff/golar.toml) runs them at 100 pA and 20 pA with its own closed-loop .ac of the channel at 100 pA. The model's bandwidth is within -0.04 % to +0.14 % of the channel's at the five corners. `make model-sweep` runs the model and the extracted channel at ten levels from 20 pA to 20 nA at each corner, outside CI, into build/model/. Bandwidth agrees within 0.2 %, gain within 0.05 %, overshoot within 0.5 points and contrast noise within 0.4 % at all 50 levels. The datasheet's Model section gives the equations, the parameters and what the model leaves out.
 
 ### Crossings
 
@@ -105,9 +111,11 @@ On a fresh machine:
 python3 -m pip install -r requirements.txt
 make layout      # draw the core in Magic into build/layout/golar_core.gds
 make channel     # every bench of the whole channel at the typical corner, figures printed
-make check       # the tests: measurement scripts, crossing runner, photodiode model, netlist structure
+make check       # the tests: measurement scripts, model, datasheet scripts, crossing runner, photodiode, netlists
 make signoff     # signoff run on every configuration in signoff/, as CI does
 make crossings   # every bench once at each crossing, outside CI, into doc/crossings.md
+make model-sweep # the model and the extracted channel from 20 pA to 20 nA at each corner, into build/model/
+make datasheet   # the datasheet's curves and row table, after make signoff and make model-sweep
 make plot-layout # the layout picture, with $PYTHON_EXE (KLayout's Python module)
 ```
 
@@ -115,10 +123,10 @@ make plot-layout # the layout picture, with $PYTHON_EXE (KLayout's Python module
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/golar.toml | models | every row of the specification and the project's own rows, on benches of the whole channel around the extracted core; the fault lead_cap_to_ground |
+| signoff/golar.toml | models | every row of the specification and the project's own rows, on benches of the whole channel around the extracted core and on the model bench; the faults lead_cap_to_ground and amplifier_bias_half |
 | signoff/golar_core.toml | analog | the drawn core alone: DRC, LVS, extraction and the gain row; the fault cascode_gate_on_mirror_bus |
 
-The two planted faults are patches in tests/faults/. lead_cap_to_ground moves Clead's bottom plate from pd to vss in the schematic and in the MIM field alike, so the core is drawn again and still matches, and the function row must fail on the extracted circuit. cascode_gate_on_mirror_bus drops the amplifier cascode's gate onto the mirror gate bus in the layout script only, and LVS must fail.
+The three planted faults are patches in tests/faults/. lead_cap_to_ground moves Clead's bottom plate from pd to vss in the schematic and in the MIM field alike, so the core is drawn again and still matches, and the function row must fail on the extracted circuit. amplifier_bias_half draws the amplifier's bias mirror device 2 um wide instead of 4 um, in the schematic and the Magic script alike, and the model's bandwidth row must fail (the amplifier's gm halves). cascode_gate_on_mirror_bus drops the amplifier cascode's gate onto the mirror gate bus in the layout script only, and LVS must fail.
 
 ## Layout of the repository
 
@@ -128,11 +136,13 @@ The two planted faults are patches in tests/faults/. lead_cap_to_ground moves Cl
 | layout/ | the Magic script of the core (golar_core.tcl, MIM field and transistors) and the picture script |
 | benches/ | the ngspice testbenches and the bench photodiode |
 | measure/ | the measurement scripts that benches run after ngspice (tail fit, -3 dB search, noise integral, Tian loop gain, start-up time) |
+| model/ | the receptor model, its parameter runs on the extracted core, the model bench and the light sweep |
+| datasheet/ | the scripts that draw the datasheet's curves and fill its row table |
 | crossings/ | the crossing corners and the script that runs and judges them |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/, and planted faults in tests/faults/ |
-| doc/ | the design review table, the design notes, the crossing table and the layout picture |
+| doc/ | the datasheet and its curves, the design review table, the design notes, the crossing table and the layout picture |
 
 ## Status
 
-The core is drawn, DRC clean and LVS matched, and the whole channel meets every row of the specification that has a figure today on the extracted core at five corners, and at the ten crossings outside CI. Still open, as listed in signoff/pending: the Python model and its bandwidth row, the datasheet, and the circuit fault that must move a figure of the model.
+The core is drawn, DRC clean and LVS matched, and the whole channel meets every row of the specification on the extracted core at five corners, and at the ten crossings outside CI. The model meets its agreement row and the project's model rows, and all three planted faults are caught. signoff/pending is empty, so `signoff run` ends in SIGNOFF PASS on both configurations.
