@@ -85,4 +85,4 @@ gmf and gs first came from a quadratic over the whole DC sweep, ±5 mV around th
 Why the model's fault moves bandwidth and not the dim-light overshoot
 ----------------------------------------------------------------------
 
-The model at 20 pA shows how little the damping there depends on the amplifier. Halving or doubling gm, or Co, or C1, moves Q at 20 pA by under 10 %, because the source conductance term and the lead term of omega0/Q trade against each other. Only Clead and the photodiode node's capacitance move it much (Clead left out gives Q of 2 and 40 to 50 % overshoot, and Cp 1.5 times larger gives 24 %). A slip in the amplifier bias therefore shows first in the bandwidth at 100 pA, and the planted fault amplifier_bias_half is held to the model's bandwidth row.
+The model at 20 pA shows how little the damping there depends on the amplifier. Halving or doubling gm, or Co, or C1, moves Q at 20 pA by under 10 %, because the source conductance term and the phase-lead term of omega0/Q trade against each other. Only Clead and the photodiode node's capacitance move it much (Clead left out gives Q of 2 and 40 to 50 % overshoot, and Cp 1.5 times larger gives 24 %). A slip in the amplifier bias therefore shows first in the bandwidth at 100 pA, and the planted fault amplifier_bias_half is held to the model's bandwidth row.

@@ -55,9 +55,9 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Serious
      - Clead of one unit in golar_feedback, C1 of 14 units, six load units on vo.
      - Function and startup benches at every corner. The planted fault ``lead_cap_to_ground`` must fail the function row.
-   * - Change review, F1. The plan's Q and f0 equations have no lead term. Moving Clead's 206 fF from vf-pd to pd-vss raised the bandwidth at 100 pA by 9.6 % at tt and the overshoot of a +20 % step at 20 pA from 18 % to 61 %, so a model written from the plan's equations would miss the model row's budget and predict ringing that Clead removes.
+   * - Change review, F1. The plan's Q and f0 equations have no phase-lead term. Moving Clead's 206 fF from vf-pd to pd-vss raised the bandwidth at 100 pA by 9.6 % at tt and the overshoot of a +20 % step at 20 pA from 18 % to 61 %, so a model written from the plan's equations would miss the model row's budget and predict ringing that Clead removes.
      - Serious
-     - The model solves the nodal equations with Clead between vf and pd, so Clead is in both Cp and A', and its reduced form has the lead term gm Clead/(A' Co Cp) in omega0/Q. Clead is measured on the extracted core, not taken from block runs (see L3).
+     - The model solves the nodal equations with Clead between vf and pd, so Clead is in both Cp and A', and its reduced form has the phase-lead term gm Clead/(A' Co Cp) in omega0/Q. Clead is measured on the extracted core, not taken from block runs (see L3).
      - Model overshoot at 20 pA, the project's rows model_overshoot_20p and model_overshoot_20p_down (19.3 % worst, ff_cold, -20 %). ``make model-sweep`` compares the model with ±20 % steps of the extracted core at every level: within 0.5 points, 20 pA included.
    * - Change review, F2. Contrast noise at 100 pA is 0.35 % at tt and 0.67 % at 70 C, over the plan's budgets of 0.3 % and 0.5 %. The feedback transistor's noise in weak inversion is about 2.5 times 2qI in power. Clead does not change it at equal bandwidth.
      - Minor

@@ -27,7 +27,7 @@ SIM_FIGURES = ("sim_gain_light_vpdec", "sim_gain_diode_vpdec", "sim_bw_hz", "sim
 
 
 def environment():
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
                if not os.environ.get(name)]
     if missing:
         raise extract.SimulationError(f"not run by signoff: {' '.join(missing)} unset")
@@ -37,7 +37,6 @@ def environment():
             header=Path(os.environ["SIGNOFF_HEADER"]).resolve(),
             netlist=Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
             photodiode=Path("benches/photodiode.spice").resolve(),
-            vdd=float(os.environ["SIGNOFF_VDD"]),
             temp_c=float(os.environ["SIGNOFF_TEMP"]),
         ),
         os.environ["SIGNOFF_CORNER"],

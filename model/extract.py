@@ -39,7 +39,6 @@ class Run:
     header: Path
     netlist: Path
     photodiode: Path
-    vdd: float
     temp_c: float
     iref: float = 5e-9
     cout: float = 0.5e-12

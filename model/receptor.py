@@ -5,7 +5,7 @@ Kirchhoff's current law at those nodes, and every figure comes from solving it
 or from the roots of its determinant. The reduced two-pole loop of
 approximate_f0_q is the one of Delbruck's thesis (Investigations of Analog VLSI
 Visual Transduction and Motion Processing, chapter 2, Small-Signal Time-Domain
-Analysis) with the lead term of the design review, change review F1.
+Analysis) with the phase-lead term of the design review, change review F1.
 """
 
 import dataclasses
@@ -252,7 +252,7 @@ def natural_frequency_q(p):
 
 
 def approximate_f0_q(p):
-    """f0 (Hz) and Q of the reduced two-pole loop, lead term included, gel = 0."""
+    """f0 (Hz) and Q of the reduced two-pole loop, phase-lead term included, gel = 0."""
     _valid(p)
     a_prime = (p.c1 + p.c2 + p.clead) / p.c2
     cp_eff = p.cp + p.cpo + p.clead * (1 - p.clead / (a_prime * p.c2))

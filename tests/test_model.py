@@ -186,7 +186,7 @@ def test_unsettled_step_fails():
 def test_lead_capacitor_damps():
     # A large C2 keeps the zero of the feedback transistor through clead small
     # (gmf (co + c2)/(gm c2), 2 % here). cp and c1 give up what clead adds, so
-    # Cp', A' and omega0 stay put and only the lead term moves 1/Q.
+    # Cp', A' and omega0 stay put and only the phase-lead term moves 1/Q.
     p = two_pole(1.0, c1=28e-12, c2=2e-12, co=0.1e-12)
     omega0, q = two_pole_closed_form(p)
     clead = 10e-15

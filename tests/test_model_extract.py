@@ -48,7 +48,7 @@ def write_runs(folder, p=TRUE, op=OP):
 
 def run_in(folder):
     return extract.Run(folder=folder, header=folder / "header.spice", netlist=folder / "cells.spice",
-                       photodiode=ROOT / "benches/photodiode.spice", vdd=1.8, temp_c=27.0)
+                       photodiode=ROOT / "benches/photodiode.spice", temp_c=27.0)
 
 
 # parameters from the open-loop files
