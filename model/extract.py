@@ -23,6 +23,8 @@ FIT_BAND = (10.0, 10e3)
 # a lumped element that misses its admittance by more than this over the band is not a lumped element
 FIT_TOLERANCE = 0.05
 
+NODE_NAMES = {"p": "pd", "f": "vf", "o": "vo"}
+
 SWEEP_STEP = 0.5e-3
 SWEEP_SPAN = 5e-3
 
@@ -346,19 +348,17 @@ def parameters(run, light_na, op, corner):
     def y(node, drive):
         return -current[f"i(v{node}_{drive})"]
 
-    g_pp, c_pp = fit_element(freq, y("p", "p"), "Y(pd, pd)")
-    g_fp, c_fp = fit_element(freq, y("f", "p"), "Y(vf, pd)")
-    g_op, c_op = fit_element(freq, y("o", "p"), "Y(vo, pd)")
-    g_pf, c_pf = fit_element(freq, y("p", "f"), "Y(pd, vf)")
-    g_ff, c_ff = fit_element(freq, y("f", "f"), "Y(vf, vf)")
-    g_of, c_of = fit_element(freq, y("o", "f"), "Y(vo, vf)")
-    g_oo, c_oo = fit_element(freq, y("o", "o"), "Y(vo, vo)")
-    g_po, c_po = fit_element(freq, y("p", "o"), "Y(pd, vo)")
+    # every one of the nine must be a single element, though Y(pd, vf) and Y(vf, vo) only check the others
+    fitted = {(node, drive): fit_element(freq, y(node, drive), f"Y({NODE_NAMES[node]}, {NODE_NAMES[drive]})")
+              for node in "pfo" for drive in "pfo"}
+    capacitance = {key: value[1] for key, value in fitted.items()}
 
-    clead = -c_fp
-    cpo = -c_po
-    c2 = -c_of
-    gel = max(-float(y("o", "f")[0].real), 0.0)
+    clead = -capacitance["f", "p"]
+    cpo = -capacitance["p", "o"]
+    c2 = -capacitance["o", "f"]
+    gel = -float(y("o", "f")[0].real)
+    gm = fitted["o", "p"][0]
+    go = fitted["o", "o"][0] - gel
 
     # feedback transistor, DC
     # the held source takes the transistor's current, so it rises with vf and falls with pd
@@ -375,23 +375,22 @@ def parameters(run, light_na, op, corner):
     if noise_freq.shape != noise_freq_o.shape or np.any(noise_freq != noise_freq_o):
         raise SimulationError("the two noise runs have different frequencies")
 
-    temp_c = run.temp_c
     return Parameters(
         corner=corner,
         light=op["light"],
         dark=op["dark"],
-        temp_c=temp_c,
+        temp_c=run.temp_c,
         gmf=gmf,
         gs=gs,
-        cp=c_pp - clead - cpo,
+        cp=capacitance["p", "p"] - clead - cpo,
         clead=clead,
         cpo=cpo,
-        c1=c_ff - c2 - clead,
+        c1=capacitance["f", "f"] - c2 - clead,
         c2=c2,
         gel=gel,
-        gm=g_op,
-        go=g_oo - gel,
-        co=c_oo - c2 - cpo,
+        gm=gm,
+        go=go,
+        co=capacitance["o", "o"] - c2 - cpo,
         af=af,
         ff=ff,
         noise_f=noise_freq,

@@ -2,11 +2,12 @@
 
 import argparse
 import csv
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from crossings import run as crossings
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "model/sweep.toml"
@@ -20,14 +21,9 @@ def corners():
 
 
 def simulate(signoff, corner, out):
-    """One corner's sweep; its log is kept, and a run that fails still leaves its rows."""
-    folder = out / "runs" / corner
-    completed = subprocess.run(
-        [signoff, "sim", CONFIG, "sweep", "--corner", corner, "--out", str(folder)],
-        cwd=ROOT, capture_output=True, text=True,
-    )
-    (out / f"sweep_{corner}.log").write_text(completed.stdout + completed.stderr)
-    return folder / "spec" / "sweep" / corner, completed.returncode
+    """One corner's sweep, run as the crossings are; a run that fails still leaves its rows."""
+    run = crossings.simulate(signoff, CONFIG, "sweep", corner, out / "runs" / corner)
+    return run.folder / "spec" / "sweep" / corner, run.returncode, run.folder / "sim.log"
 
 
 def main(argv=None):
@@ -47,10 +43,10 @@ def main(argv=None):
         results = list(pool.map(lambda corner: simulate(args.signoff, corner, out), names))
 
     rows, columns, problems = [], None, []
-    for corner, (folder, returncode) in zip(names, results):
+    for corner, (folder, returncode, log) in zip(names, results):
         table = folder / "sweep.csv"
         if not table.is_file():
-            problems.append(f"{corner}: no sweep.csv, see {out / f'sweep_{corner}.log'}")
+            problems.append(f"{corner}: no sweep.csv, see {log}")
             continue
         with open(table, newline="") as handle:
             reader = csv.DictReader(handle)
@@ -63,7 +59,7 @@ def main(argv=None):
         for noise in folder.glob("noise_*.csv"):
             (out / noise.name).write_bytes(noise.read_bytes())
         if returncode != 0:
-            problems.append(f"{corner}: signoff sim exited {returncode}, see {out / f'sweep_{corner}.log'}")
+            problems.append(f"{corner}: signoff sim exited {returncode}, see {log}")
 
     if columns is None:
         print("model sweep: no corner left a table", file=sys.stderr)

@@ -211,7 +211,6 @@ def test_missing_file_fails_with_one_line(tmp_path, capsys, monkeypatch, name):
     TABLE.replace("at most 25", "below 25"),
     TABLE.replace("| Row | Limit |", "| Name | Limit |"),
     TABLE.replace("Overshoot on a +20 % step", "Overshoot on a step"),
-    TABLE.replace("| 16.705 | % | ff_cold |", "| 12.5 | % | ff_cold |"),
     TABLE + "a line that is no table\n",
 ])
 def test_garbled_table_fails(tmp_path, table):
