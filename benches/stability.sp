@@ -9,7 +9,7 @@ Xpd pd 0 light golar_photodiode
 Iref vdd iref 5n
 Rref iref 0 10G
 Cref iref 0 0.1p
-Xdut vdd 0 iref pd pd_amp out golar_core
+Xdut vdd 0 iref pd pd_amp out ref ibias 0 golar_core
 Cout out 0 0.5p
 
 * Tian probe at the core's loop cut. The feedback source and Clead drive pd (the

@@ -26,6 +26,8 @@ FIT_TOLERANCE = 0.05
 NODE_NAMES = {"p": "pd", "f": "vf", "o": "vo"}
 
 SWEEP_STEP = 0.5e-3
+
+PORTS = ["vdd", "vss", "iref", "pd", "pd_amp", "out", "ref", "ibias", "adapt"]
 SWEEP_SPAN = 5e-3
 
 
@@ -69,8 +71,8 @@ def probe_netlist(text):
         header += " " + lines[end].lstrip()[1:]
         end += 1
     ports = header.split()[2:]
-    if ports != ["vdd", "vss", "iref", "pd", "pd_amp", "out"]:
-        raise SimulationError(f"golar_core has ports {' '.join(ports)}, not vdd vss iref pd pd_amp out")
+    if ports != PORTS:
+        raise SimulationError(f"golar_core has ports {' '.join(ports)}, not {' '.join(PORTS)}")
 
     body = []
     for line in lines[end:]:
@@ -90,7 +92,7 @@ def probe_netlist(text):
             raise SimulationError(f"golar_core has no net named {net}")
 
     return "\n".join(
-        [".subckt golar_core_probe vdd vss iref pd pd_amp out vf vo", *body, ".ends golar_core_probe", ""]
+        [f".subckt golar_core_probe {' '.join(PORTS)} vf vo", *body, ".ends golar_core_probe", ""]
     )
 
 
@@ -127,7 +129,7 @@ def op_deck(run, light_na):
     """Closed loop at DC, for the operating point that every open-loop run is held at."""
     return _head(run, "GOLAR model: operating point") + f"""Vlight light 0 {light_na:.6g}
 Xpd pd 0 light golar_photodiode
-{_bias("", run)}Xdut vdd 0 iref pd pd out vf vo golar_core_probe
+{_bias("", run)}Xdut vdd 0 iref pd pd out ref ibias 0 vf vo golar_core_probe
 Cout out 0 {run.cout:.6g}
 
 .control
@@ -162,7 +164,7 @@ def open_loop_deck(run, light_na, op, closed_loop=True):
         deck += f"* drive {drive}\n"
         deck += f"Xpd_{drive} p_{drive} 0 light golar_photodiode\n"
         deck += _bias(f"_{drive}", run)
-        deck += f"Xdut_{drive} vdd 0 iref_{drive} p_{drive} p_{drive} out_{drive} f_{drive} o_{drive} golar_core_probe\n"
+        deck += f"Xdut_{drive} vdd 0 iref_{drive} p_{drive} p_{drive} out_{drive} ref_{drive} ibias_{drive} 0 f_{drive} o_{drive} golar_core_probe\n"
         deck += f"Cout_{drive} out_{drive} 0 {run.cout:.6g}\n"
         for node in "pfo":
             deck += _hold(f"{node}_{drive}", f"{node}_{drive}", ac=1 if node == drive else 0)
@@ -170,14 +172,14 @@ def open_loop_deck(run, light_na, op, closed_loop=True):
 
     deck += "* feedback transistor sweeps\n"
     deck += _bias("_s", run)
-    deck += "Xdut_s vdd 0 iref_s p_s a_s out_s f_s o_s golar_core_probe\n"
+    deck += "Xdut_s vdd 0 iref_s p_s a_s out_s ref_s ibias_s 0 f_s o_s golar_core_probe\n"
     deck += f"Cout_s out_s 0 {run.cout:.6g}\n"
     deck += f"Vp_s p_s 0 {vp:.9g}\nVa_s a_s 0 {vp:.9g}\nVf_s f_s 0 {vf:.9g}\n\n"
 
     deck += "* noise with pd fed by a noiseless current\n"
     deck += _bias("_n", run)
     deck += f"In_n p_n 0 dc {current:.9g} ac 1\n"
-    deck += "Xdut_n vdd 0 iref_n p_n p_n out_n f_n o_n golar_core_probe\n"
+    deck += "Xdut_n vdd 0 iref_n p_n p_n out_n ref_n ibias_n 0 f_n o_n golar_core_probe\n"
     deck += f"Cout_n out_n 0 {run.cout:.6g}\n"
     for node in "pfo":
         deck += _hold(f"{node}_n", f"{node}_n")
@@ -188,7 +190,7 @@ def open_loop_deck(run, light_na, op, closed_loop=True):
         deck += f"Vlight_c light_c 0 dc {light_na:.6g} ac 1\n"
         deck += "Xpd_c p_c 0 light_c golar_photodiode\n"
         deck += _bias("_c", run)
-        deck += "Xdut_c vdd 0 iref_c p_c p_c out_c golar_core\n"
+        deck += "Xdut_c vdd 0 iref_c p_c p_c out_c ref_c ibias_c 0 golar_core\n"
         deck += f"Cout_c out_c 0 {run.cout:.6g}\n\n"
 
     low, high = vf - SWEEP_SPAN, vf + SWEEP_SPAN

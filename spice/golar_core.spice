@@ -1,11 +1,18 @@
 * GOLAR receptor core
 
-.subckt golar_core vdd vss iref pd pd_amp out
+.subckt golar_core vdd vss iref pd pd_amp out ref ibias adapt
 Xfeedback vdd pd vf vss golar_feedback
 Xamplifier vdd pd_amp vo vcas ibamp vss golar_amplifier
-Xdivider vo vf vss golar_divider
-Xbias vdd iref ibamp vcas ibfol vss golar_bias
-Xfollower vdd vo out ibfol vss golar_follower
+Xdivider vo vf vss adapt_b golar_divider
+Xbias vdd iref ibamp vcas ibias vss golar_bias
+Xfollower vdd vo out ibias vss golar_follower
+
+* reference follower, equal to the output follower, copies vf for the change detector
+Xreference vdd vf ref ibias vss golar_follower
+
+* adapt inverter, long channels to keep its leakage off the supply row
+XMadapt_p adapt_b adapt vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMadapt_n adapt_b adapt vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * vo load, six units, sets the loop damping with the amplifier bias
 XCload_1 vo vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10

@@ -65,7 +65,7 @@ def test_no_bench_defines_the_core_or_a_block(path):
 @pytest.mark.parametrize("path", [deck for deck in DECKS if deck.name != "stability.sp"], ids=lambda path: path.name)
 def test_benches_join_pd_and_pd_amp(path):
     ports = core_instance(path)[1:-1]
-    assert len(ports) == 6
+    assert len(ports) == 9
     assert ports[3] == ports[4] == "pd"
 
 

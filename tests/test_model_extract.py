@@ -121,7 +121,7 @@ def test_slope_of_an_exponential(tmp_path):
 
 NETLIST = """* extracted
 .subckt golar_core vdd vss iref pd pd_amp
-+ out
++ out ref ibias adapt
 X0 vf vss sky130_fd_pr__cap_mim_m3_1 l=10 w=10
 X1 vf vf vo vo sky130_fd_pr__pfet_01v8 w=0.42 l=2
 X2 pd vf vdd vss sky130_fd_pr__nfet_01v8 w=8 l=1
@@ -132,7 +132,7 @@ X2 pd vf vdd vss sky130_fd_pr__nfet_01v8 w=8 l=1
 def test_probe_brings_out_vf_and_vo():
     text = extract.probe_netlist(NETLIST)
     lines = text.splitlines()
-    assert lines[0] == ".subckt golar_core_probe vdd vss iref pd pd_amp out vf vo"
+    assert lines[0] == ".subckt golar_core_probe vdd vss iref pd pd_amp out ref ibias adapt vf vo"
     assert lines[-1] == ".ends golar_core_probe"
     assert "X2 pd vf vdd vss sky130_fd_pr__nfet_01v8 w=8 l=1" in lines
 
@@ -142,7 +142,8 @@ def test_probe_brings_out_vf_and_vo():
     [
         (NETLIST.replace("vf vf vo vo", "vf vf vx vx"), "no net named vo"),
         (NETLIST.replace(".ends golar_core", ""), "no .ends"),
-        (NETLIST.replace("+ out", "+ out extra"), "ports"),
+        (NETLIST.replace("+ out ref ibias adapt", "+ out ref ibias adapt extra"), "ports"),
+        (NETLIST.replace("+ out ref ibias adapt", "+ out ref adapt ibias"), "ports"),
         ("* nothing\n", "no .subckt golar_core"),
     ],
 )
