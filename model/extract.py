@@ -23,6 +23,12 @@ FIT_BAND = (10.0, 10e3)
 # a lumped element that misses its admittance by more than this over the band is not a lumped element
 FIT_TOLERANCE = 0.05
 
+# An element whose misfit stays below this fraction of its node's own admittance changes no
+# current the model solves for. Without wiring, the schematic's pd-to-vo coupling is about
+# 0.07 fF and carries a second-order term from the cascode that misses g + j omega C by 7 %
+# at 10 kHz, yet that is a few parts per million of pd's own admittance.
+NEGLIGIBLE_FRACTION = 1e-3
+
 NODE_NAMES = {"p": "pd", "f": "vf", "o": "vo"}
 
 SWEEP_STEP = 0.5e-3
@@ -301,12 +307,14 @@ def _columns(path, names):
     return np.asarray(freq, dtype=float), columns
 
 
-def fit_element(freq, admittance, name):
+def fit_element(freq, admittance, name, own=None):
     """Conductance and capacitance of y = g + j omega C over the fit band.
 
     Least squares on the relative error, so the conductance is taken where it
     is not hidden under the capacitance (the follower gives vo a small negative
-    conductance near 10 kHz, far below omega C there).
+    conductance near 10 kHz, far below omega C there). own is the admittance of
+    the node the element enters; an element that misses its fit by less than
+    NEGLIGIBLE_FRACTION of it is kept as fitted.
     """
     band = (freq >= FIT_BAND[0]) & (freq <= FIT_BAND[1])
     if np.count_nonzero(band) < 5:
@@ -318,9 +326,21 @@ def fit_element(freq, admittance, name):
     capacitance = float(np.sum(weight * omega * y.imag) / np.sum(weight * omega**2))
     model = conductance + 1j * omega * capacitance
     miss = float(np.max(np.abs(y - model) / np.abs(y)))
-    if miss > FIT_TOLERANCE:
-        raise SimulationError(f"{name} is not g + j omega C over the band: misses by {miss:.1%}")
-    return conductance, capacitance
+    if miss <= FIT_TOLERANCE:
+        return conductance, capacitance
+
+    if own is not None:
+        own = np.asarray(own)
+        if own.shape != np.shape(admittance) or not np.all(np.isfinite(own)) or np.any(own[band] == 0):
+            raise SimulationError(f"{name}: the node's own admittance is missing or not finite")
+        share = float(np.max(np.abs(y - model) / np.abs(own[band])))
+        if share < NEGLIGIBLE_FRACTION:
+            return conductance, capacitance
+        raise SimulationError(
+            f"{name} is not g + j omega C over the band: misses by {miss:.1%}, "
+            f"{share:.2%} of the node's own admittance"
+        )
+    raise SimulationError(f"{name} is not g + j omega C over the band: misses by {miss:.1%}")
 
 
 def slope(path, name, at):
@@ -351,7 +371,8 @@ def parameters(run, light_na, op, corner):
         return -current[f"i(v{node}_{drive})"]
 
     # every one of the nine must be a single element, though Y(pd, vf) and Y(vf, vo) only check the others
-    fitted = {(node, drive): fit_element(freq, y(node, drive), f"Y({NODE_NAMES[node]}, {NODE_NAMES[drive]})")
+    fitted = {(node, drive): fit_element(freq, y(node, drive), f"Y({NODE_NAMES[node]}, {NODE_NAMES[drive]})",
+                                         own=None if node == drive else y(node, node))
               for node in "pfo" for drive in "pfo"}
     capacitance = {key: value[1] for key, value in fitted.items()}
 

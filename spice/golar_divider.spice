@@ -4,7 +4,7 @@
 * C2, one 10 x 10 um unit, top plate on vf away from the substrate
 XC2 vf vo sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
-* C1, 14 units, sets A' near 16 with the element and lead capacitances, so the gain is near 1 V/dec
+* C1, 12 units, sets A' near 15 with Clead, the element and the wiring, so the gain is near 1 V/dec
 XC1_1 vf vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XC1_2 vf vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XC1_3 vf vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
@@ -17,8 +17,6 @@ XC1_9 vf vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XC1_10 vf vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XC1_11 vf vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XC1_12 vf vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-XC1_13 vf vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-XC1_14 vf vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * expansive element: standard threshold so it can still charge vf at ss_cold,
 * L = 2 keeps its vf-vo capacitance under 10 fF, minimum vf diffusion for low junction leakage

@@ -21,6 +21,7 @@ TRUE = receptor.Parameters(
 )
 OP = {"pd": 0.359, "vf": 0.642, "vo": 0.642, "out": 0.349, "light": 100e-12, "dark": 2e-12}
 NODES = "pfo"
+ADMITTANCE_COLUMNS = [f"i(v{node}_{drive})" for drive in NODES for node in NODES] + ["v(out_o)", "v(o_o)"]
 
 
 def write_runs(folder, p=TRUE, op=OP):
@@ -44,6 +45,16 @@ def write_runs(folder, p=TRUE, op=OP):
 
     wrdata.write(folder / "noise_pd.txt", {"frequency": p.noise_f, "onoise_spectrum": np.sqrt(p.s_fb)})
     wrdata.write(folder / "noise_vo.txt", {"frequency": p.noise_f, "onoise_spectrum": np.sqrt(p.s_amp)})
+
+
+def rewrite_admittance(folder, name, change):
+    """Replace one column of admittance.txt by change(freq, column)."""
+    data = wrdata.read(folder / "admittance.txt")
+    freq = np.asarray(wrdata.scale(data), dtype=float)
+    columns = {"frequency": freq}
+    columns.update({column: np.asarray(wrdata.vector(data, column)) for column in ADMITTANCE_COLUMNS})
+    columns[name] = change(freq, columns[name])
+    wrdata.write(folder / "admittance.txt", columns)
 
 
 def run_in(folder):
@@ -105,6 +116,53 @@ def test_fit_element_keeps_signs():
     g, c = extract.fit_element(freq, -2e-9 - 2j * np.pi * freq * 3e-13, "y")
     assert g == pytest.approx(-2e-9, rel=1e-9)
     assert c == pytest.approx(-3e-13, rel=1e-9)
+
+
+def test_a_tiny_coupling_with_a_second_order_term_is_kept_beside_a_large_node():
+    # the schematic's pd-to-vo coupling: 74 aF and a real part rising as f^2
+    freq = np.logspace(0, 5, 101)
+    omega = 2 * np.pi * freq
+    coupling = 3.6e-21 * freq**2 - 1j * omega * 7.4e-17
+    own = 3.6e-9 + 1j * omega * 1.5e-12
+    with pytest.raises(extract.SimulationError, match="not g"):
+        extract.fit_element(freq, coupling, "y")
+    g, c = extract.fit_element(freq, coupling, "y", own=own)
+    assert c == pytest.approx(-7.4e-17, rel=0.05)
+    assert abs(g) < 1e-12
+
+
+def test_an_element_with_a_pole_still_fails_beside_its_node():
+    freq = np.logspace(0, 5, 101)
+    omega = 2 * np.pi * freq
+    own = 2e-10 + 1j * omega * 1.4e-12
+    with pytest.raises(extract.SimulationError, match="node's own admittance"):
+        extract.fit_element(freq, 1e-7 / (1 + 1j * freq / 300), "y", own=own)
+
+
+@pytest.mark.parametrize("own", [np.ones(50, dtype=complex), np.full(101, np.nan, dtype=complex), np.zeros(101, dtype=complex)])
+def test_a_broken_node_admittance_fails(own):
+    freq = np.logspace(0, 5, 101)
+    coupling = 3.6e-21 * freq**2 - 2j * np.pi * freq * 7.4e-17
+    with pytest.raises(extract.SimulationError, match="own admittance"):
+        extract.fit_element(freq, coupling, "y", own=own)
+
+
+def test_parameters_come_back_with_the_schematic_coupling_from_pd_to_vo(tmp_path):
+    p = dataclasses.replace(TRUE, cpo=7.4e-17)
+    write_runs(tmp_path, p)
+    rewrite_admittance(tmp_path, "i(vp_o)", lambda freq, column: column - 3.6e-21 * freq**2)
+    found = extract.parameters(run_in(tmp_path), 0.1, OP, "tt")
+    assert found.cpo == pytest.approx(7.4e-17, rel=0.05)
+    for field in ("cp", "c1", "co", "gm", "go"):
+        assert getattr(found, field) == pytest.approx(getattr(p, field), rel=5e-3), field
+
+
+def test_a_pole_in_the_amplifier_transconductance_fails(tmp_path):
+    write_runs(tmp_path)
+    rewrite_admittance(tmp_path, "i(vo_p)",
+                       lambda freq, column: -TRUE.gm / (1 + 1j * freq / 300) + 2j * np.pi * freq * TRUE.cpo)
+    with pytest.raises(extract.SimulationError, match=r"Y\(vo, pd\)"):
+        extract.parameters(run_in(tmp_path), 0.1, OP, "tt")
 
 
 def test_slope_of_an_exponential(tmp_path):
