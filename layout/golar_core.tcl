@@ -1,4 +1,27 @@
-# GOLAR receptor core: thirteen transistors, their wiring and the MIM field
+# GOLAR receptor core: transistors, MIM field, light shield and pins
+
+# Device sizes (um), as in spice/. Every placement below follows from these.
+set sizes {
+    Clead {mim 8.66 8.66}
+    XMref_bias {nfet 5 4}
+    XMamp {nfet 8 4}
+    XMsfsink {nfet 1 4}
+    XMsink {nfet 5 4}
+    XMsink_ref {nfet 5 4}
+    XMstack {nfet 0.42 8}
+    XMsf {nfet 4 1}
+    XMcas {nfet 2 1}
+    XMin {nfet 10 2}
+    XMfol {nfet_lvt 10 1}
+    XMfol_ref {nfet_lvt 10 1}
+    XMref_amp {pfet 2 8}
+    XMload {pfet 2 8}
+    XMfb {nfet 8 1}
+    XMel {pfet 0.42 2}
+    XMadapt {pfet 0.42 0.15}
+    XMadapt_p {pfet 0.42 1}
+    XMadapt_n {nfet 0.42 1}
+}
 
 proc rect {layer x1 y1 x2 y2} {
     box {*}[lmap value [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
@@ -15,8 +38,8 @@ proc segment {layer x1 y1 x2 y2 {width 0.3}} {
 
 # Via stack at (x, y), square pads on every metal it joins
 proc via {x y from to} {
-    set levels {m1 m2 m3 m4}
-    set cuts {via1 {0.26 0.32} via2 {0.28 0.5} via3 {0.32 0.5}}
+    set levels {m1 m2 m3 m4 m5}
+    set cuts {via1 {0.26 0.32} via2 {0.28 0.5} via3 {0.32 0.5} via4 {1.18 1.6}}
     for {set i [lsearch $levels $from]} {$i < [lsearch $levels $to]} {incr i} {
         set cut [lindex [dict keys $cuts] $i]
         lassign [dict get $cuts $cut] size pad
@@ -29,23 +52,33 @@ proc via {x y from to} {
     }
 }
 
-proc label_net {name layer x y {port 0}} {
+# Port on the shape x1 y1 x2 y2, which must reach the boundary
+proc pin {name layer index x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name FreeSans 0.3um 0 0 0 c $layer
+    port make $index
+}
+
+proc erase_poly {x1 y1 x2 y2} {
+    box {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3fum $value}]
+    erase poly
+}
+
+proc label_net {name layer x y} {
     box ${x}um ${y}um ${x}um ${y}um
     label $name FreeSans 0.3um 0 0 0 c $layer
-    if {$port > 0} {
-        port make $port
-    }
 }
 
 # MIM field, common centroid about C2
 proc golar_draw_capacitors {} {
+    global sizes
     # North row first: 2 is C2, 1 C1, L Cload, P Clead (bottom plate on pd), D a dummy
     set slots {
         {D D D D D D D}
         {D L 1 L 1 L D}
-        {D 1 1 D 1 1 D}
-        {D 1 P 2 D 1 D}
-        {D 1 1 D 1 1 D}
+        {D D 1 D 1 1 D}
+        {D 1 P 2 P 1 D}
+        {D 1 1 D 1 D D}
         {D L 1 L 1 L D}
         {D D D D D D D}
     }
@@ -65,11 +98,12 @@ proc golar_draw_capacitors {} {
     set width 11.86
     set height 10.4
 
-    # Gaps are symmetric about C2. The 2.9 um column gaps hold the vo line east of C2,
-    # the 3.6 um row gaps the lines of vo (outermost), pd (south of C2) and vf (north
-    # of C2). A met3 line stays 1.34 um from any capm that is not its own (capm.11).
+    # Gaps are symmetric about C2. The 4.4 um column gaps keep the vo line east of C2
+    # 2.7 um from the east Clead. The 5.6 um row gaps either side of C2 hold the pd line
+    # and the vf bar beside it, the 3.6 um outer ones the vo lines. A met3 line stays
+    # 1.34 um from any capm that is not its own (capm.11).
     set position 0
-    foreach gx {0 1 2 3 4 5 6} gap {1.2 1.2 2.9 2.9 1.2 1.2 0} {
+    foreach gx {0 1 2 3 4 5 6} gap {1.2 1.2 4.4 4.4 1.2 1.2 0} {
         set left($gx) $position
         set centre($gx) [expr {$position + 5.2}]
         set strip($gx) [expr {$position + 11.36}]
@@ -77,11 +111,17 @@ proc golar_draw_capacitors {} {
     }
     set field_width [expr {$left(6) + $width}]
     set position 0
-    foreach gy {0 1 2 3 4 5 6} gap {3.6 1.2 3.6 3.6 1.2 3.6 0} {
+    foreach gy {0 1 2 3 4 5 6} gap {3.6 1.2 5.6 5.6 1.2 3.6 0} {
         set bottom($gy) $position
         set position [expr {$position + $height + $gap}]
     }
     set field_height [expr {$bottom(6) + $height}]
+
+    # Clead units are smaller and centred in their slots, so that their plates keep the
+    # centroid of the pair on C2. Their bottom plates are inset by the same amount.
+    lassign [dict get $sizes Clead] - lead
+    set inset [expr {(10 - $lead) / 2.0}]
+    set lead_top [expr {$inset + $lead + 0.4}]
 
     # units
     set count [dict create]
@@ -89,9 +129,12 @@ proc golar_draw_capacitors {} {
         foreach kind $line gx {0 1 2 3 4 5 6} {
             set name [dict get $names $kind]
             dict incr count $name
-            box $left($gx)um $bottom($gy)um $left($gx)um $bottom($gy)um
+            set side [expr {$kind eq "P" ? $lead : 10}]
+            set shift [expr {$kind eq "P" ? $inset : 0}]
+            box [expr {$left($gx) + $shift}]um [expr {$bottom($gy) + $shift}]um \
+                [expr {$left($gx) + $shift}]um [expr {$bottom($gy) + $shift}]um
             magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 \
-                ${name}_[dict get $count $name] w 10 l 10
+                ${name}_[dict get $count $name] w $side l $side
             dict set kinds $gx,$gy $kind
         }
     }
@@ -104,6 +147,12 @@ proc golar_draw_capacitors {} {
     }
     select clear
 
+    # vf bar and pd line in the row gap north of C2
+    set gap [expr {$bottom(3) + $height}]
+    set bar [list [expr {$gap + 1.26}] [expr {$gap + 2.86}]]
+    set pd [list [expr {$bottom(4) - 2.34}] [expr {$bottom(4) - 1.14}]]
+    set bar_end [expr {$centre(5) + 1}]
+
     # vss: dummy top plates tied to their own strips
     dict for {slot kind} $kinds {
         lassign [split $slot ,] gx gy
@@ -113,13 +162,13 @@ proc golar_draw_capacitors {} {
         }
     }
 
-    # vss: strips chained up each column between bottom plates on vss, except across
-    # the vf line in the west ring
+    # vss: strips chained up each column between bottom plates on vss. The chains break
+    # where the vf bar crosses, and each half reaches a ring row.
     dict for {slot kind} $kinds {
         lassign [split $slot ,] gx gy
         if {$gy == 6} continue
         set pair [lsort [list $kind [dict get $kinds $gx,[expr {$gy + 1}]]]]
-        if {"2" in $pair || "P" in $pair || ($gx == 0 && $gy == 3)} continue
+        if {"2" in $pair || "P" in $pair || ($gy == 3 && $strip($gx) < $bar_end)} continue
         set gap [expr {$bottom($gy) + $height}]
         rect met4 $strip($gx) [expr {$gap - 0.4}] [expr {$strip($gx) + 0.48}] \
             [expr {$bottom([expr {$gy + 1}]) + 0.4}]
@@ -140,23 +189,18 @@ proc golar_draw_capacitors {} {
         }
     }
 
-    # vo: met3 lines along the outer row gaps, joined on met5 over the east ring, and
-    # the C2 bottom plate down the gap east of it to the south line. Routed this way,
-    # no vf wire crosses vo.
+    # vo: met3 lines along the outer row gaps, joined outside the east ring, and the
+    # C2 bottom plate down the gap east of it to the south line. Routed this way, no
+    # vf or pd wire crosses vo.
     set south [expr {$bottom(0) + $height + 1.2}]
     set north [expr {$bottom(5) + $height + 1.2}]
     set east [expr {$left(3) + $width + 0.5}]
-    set ring $centre(6)
-    rect met3 0 $south [expr {$ring + 1}] [expr {$south + 1.2}]
-    rect met3 [expr {$centre(1) - 1.1}] $north [expr {$ring + 1}] [expr {$north + 1.2}]
-    rect met3 $east $south [expr {$east + 1.2}] [expr {$bottom(3) + $height}]
-    rect met3 [expr {$east - 0.5}] $bottom(3) $east [expr {$bottom(3) + $height}]
-    foreach y [list $south $north] {
-        rect met4 [expr {$ring - 3.2}] $y [expr {$ring + 1}] [expr {$y + 1.2}]
-        rect via3 [expr {$ring - 3}] [expr {$y + 0.2}] [expr {$ring - 1.2}] [expr {$y + 1}]
-        rect via4 [expr {$ring - 0.6}] $y [expr {$ring + 0.6}] [expr {$y + 1.2}]
-    }
-    rect met5 [expr {$ring - 1}] [expr {$south - 0.2}] [expr {$ring + 1}] [expr {$north + 1.4}]
+    set outside [expr {$field_width + 0.45}]
+    rect met3 0 $south [expr {$outside + 1.2}] [expr {$south + 1.2}]
+    rect met3 [expr {$centre(1) - 1.1}] $north [expr {$outside + 1.2}] [expr {$north + 1.2}]
+    rect met3 $outside $south [expr {$outside + 1.2}] [expr {$north + 1.2}]
+    rect met3 $east $south [expr {$east + 1.2}] [expr {$bottom(3) + $height / 2}]
+    rect met3 [expr {$east - 0.5}] $bottom(3) $east [expr {$bottom(3) + $height / 2}]
 
     # vo: Cload top plates to the lines
     foreach gx {1 3 5} {
@@ -168,10 +212,18 @@ proc golar_draw_capacitors {} {
         }
     }
 
-    # pd: Clead bottom plate west along the row gap south of it
-    set pd [expr {$bottom(2) + $height + 1.2}]
-    rect met3 0 $pd [expr {$left(2) + 2}] [expr {$pd + 1.2}]
-    rect met3 $left(2) $pd [expr {$left(2) + 2}] $bottom(3)
+    # pd: both Clead bottom plates up to one line on the north side of the gap
+    lassign $pd pd_low pd_high
+    set pd_end 0
+    dict for {slot kind} $kinds {
+        lassign [split $slot ,] gx gy
+        if {$kind eq "P"} {
+            rect met3 [expr {$left($gx) + 1.2}] [expr {$bottom($gy) + $lead_top}] \
+                [expr {$left($gx) + 2.4}] $pd_high
+            set pd_end [expr {max($pd_end, $left($gx) + 2.4)}]
+        }
+    }
+    rect met3 0 $pd_low $pd_end $pd_high
 
     # vf: top plates bridged up the columns on met4
     dict for {slot kind} $kinds {
@@ -183,34 +235,21 @@ proc golar_draw_capacitors {} {
         }
     }
 
-    # vf: met5 bars in the row gaps either side of C2, each on the far side of its gap,
-    # the south one only east of the vo line. Via4 cannot sit on a top plate over the
-    # plate's own via3, so the bars land on the bridges and on met4 tabs from C2 and
-    # from the C1 units beside the dummy east of it.
-    set below [expr {$bottom(2) + $height + 0.9}]
-    set above [expr {$bottom(4) - 0.9}]
-    foreach {y first landings} [list $below 4 {4 5} $above 1 {1 2 3 4 5}] {
-        rect met5 [expr {$centre($first) - 1}] [expr {$y - 0.8}] \
-            [expr {$centre(5) + 1}] [expr {$y + 0.8}]
-        foreach gx $landings {
-            set x $centre($gx)
-            rect via4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    # vf: one met4 bar across the field between C2 and the pd line, with tabs from the
+    # top plates south of it that have no bridge across the gap. No vf on met5, so the
+    # shield plane lies over all of it.
+    lassign $bar bar_low bar_high
+    rect met4 0 $bar_low $bar_end $bar_high
+    foreach gx {1 2 3 4 5} {
+        if {[dict get $kinds $gx,3] in {1 P 2} && [dict get $kinds $gx,4] ni {1 P}} {
+            rect met4 [expr {$centre($gx) - 1}] [expr {$bottom(3) + 9}] \
+                [expr {$centre($gx) + 1}] $bar_high
         }
     }
-    foreach {gx plate y} [list 3 [expr {$bottom(3) + 9}] $above \
-            4 [expr {$bottom(2) + 9}] $below  4 [expr {$bottom(4) + 1.4}] $above] {
-        rect met4 [expr {$centre($gx) - 1}] [expr {min($plate, $y - 0.8)}] \
-            [expr {$centre($gx) + 1}] [expr {max($plate, $y + 0.8)}]
-    }
-
-    # vf: line west from the column 1 bridge
-    set vf [expr {$bottom(3) + $height + 1.2}]
-    rect met4 0 $vf [expr {$centre(1) + 1}] [expr {$vf + 1.2}]
 
     set pins {}
-    foreach {net layer y1 y2} [list vf met4 $vf [expr {$vf + 1.2}] \
-            pd met3 $pd [expr {$pd + 1.2}] vo met3 $south [expr {$south + 1.2}] \
-            vss met3 1 [expr {$height - 1}]] {
+    foreach {net layer y1 y2} [list vf met4 $bar_low $bar_high pd met3 $pd_low $pd_high \
+            vo met3 $south [expr {$south + 1.2}] vss met3 1 [expr {$height - 1}]] {
         dict set pins $net [list $layer 0 [expr {round($y1 * 1000) / 1000.0}] 2 \
             [expr {round($y2 * 1000) / 1000.0}]]
     }
@@ -221,8 +260,16 @@ proc golar_draw_capacitors {} {
     if {$saved_drc} {
         drc on
     }
-    return [dict create width [expr {round($field_width * 1000) / 1000.0}] \
+    return [dict create width [expr {round(($outside + 1.2) * 1000) / 1000.0}] \
         height [expr {round($field_height * 1000) / 1000.0}] pins $pins]
+}
+
+proc size {name} {
+    global sizes
+    lassign [dict get $sizes $name] kind w l
+    set model [dict get {nfet sky130_fd_pr__nfet_01v8 nfet_lvt sky130_fd_pr__nfet_01v8_lvt \
+        pfet sky130_fd_pr__pfet_01v8} $kind]
+    return [list $model $w $l]
 }
 
 # Distance from the device centre to its gate contacts
@@ -234,8 +281,9 @@ proc gate_offset {model w} {
 # source east, a gate contact above and below and the guard ring round them, all
 # symmetric about the cell origin, so the bounding box gives the centre. flip
 # mirrors the device east to west.
-proc mos {name model w l x y {options {}} {flip 0}} {
+proc mos {name x y {options {}} {flip 0}} {
     global devices
+    lassign [size $name] model w l
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sky130::$model $name w $w l $l nf 1 {*}$options
     select cell $name
@@ -252,15 +300,29 @@ proc mos {name model w l x y {options {}} {flip 0}} {
     dict set devices $name [dict create \
         d [list [expr {$x - $contact}] $y] s [list [expr {$x + $contact}] $y] \
         g [list $x [expr {$y + $gate}]] gb [list $x [expr {$y - $gate}]] \
-        ring [list [expr {$x + $side * ($l / 2.0 + 0.715)}] [expr {$y - $gate - 0.51}]]]
+        ring [list [expr {$x + $side * ($l / 2.0 + 0.715)}] [expr {$y - $gate - 0.51}]] \
+        top [expr {$y + $gate + 0.51}] west [expr {$x - $l / 2.0 - 0.715}] \
+        east [expr {$x + $l / 2.0 + 0.715}]]
+}
+
+# Height of a row from the bottom to the top of its tallest guard ring
+proc row_height {names} {
+    set height 0
+    foreach name $names {
+        lassign [size $name] model w
+        set height [expr {max($height, 2 * [gate_offset $model $w] + 1.02)}]
+    }
+    return $height
 }
 
 # Devices west to east from x, the bottom sides of their guard rings along y
-proc row {x y gap list} {
-    foreach {name model w l options} $list {
+proc row {x y gap names options {flipped {}}} {
+    foreach name $names {
+        lassign [size $name] model w l
         set half [expr {$l / 2.0 + 0.715}]
         set x [expr {$x + $half}]
-        mos $name $model $w $l $x [expr {$y + [gate_offset $model $w] + 0.51}] $options
+        mos $name $x [expr {$y + [gate_offset $model $w] + 0.51}] $options \
+            [expr {$name in $flipped}]
         set x [expr {$x + $half + $gap}]
     }
 }
@@ -271,14 +333,26 @@ proc at {device terminal} {
 }
 
 # Terminals up or down on metal2 to a metal3 bus at height y, the bus spanning
-# them and any further x given
+# them and any further x given. Terminals closer than 0.8 um share one via2.
 proc net {y terminals {reach {}}} {
     set xs $reach
+    set cuts {}
     foreach {device terminal} $terminals {
         lassign [at $device $terminal] x y0
         via $x $y0 m1 m2
         segment m2 $x $y0 $x $y
-        via $x $y m2 m3
+        set shared {}
+        foreach cut $cuts {
+            if {abs($cut - $x) < 0.8} {
+                set shared $cut
+            }
+        }
+        if {$shared ne {}} {
+            segment m2 $x $y $shared $y 0.5
+        } else {
+            via $x $y m2 m3
+            lappend cuts $x
+        }
         lappend xs $x
     }
     segment m3 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y 0.5
@@ -290,135 +364,265 @@ proc tie {device} {
     segment li $x $y [lindex [at $device ring] 0] $y 0.23
 }
 
+# Expansive element and adapt switch in one n-well at vo, with one vf diffusion
+# between their gates. Each is generated without a ring and flattened, the switch placed
+# so that its drain contacts lie on the element's, which merges the two diffusions.
+# (x, y) is the centre of the shared vf contact.
+proc element {x y} {
+    global devices
+    foreach {name centre contacts diff} [list XMel [expr {$x - 1.145}] {topc 0 botc 1} 0.71 \
+            XMadapt [expr {$x + 0.22}] {topc 1 botc 0} 0.52] {
+        lassign [size $name] model w l
+        if {$w != 0.42 || ($name eq "XMel" && $l != 2) || ($name eq "XMadapt" && $l != 0.15)} {
+            error "$name: the drawn element pair is for 0.42/2 and 0.42/0.15 only"
+        }
+        box ${x}um ${y}um ${x}um ${y}um
+        magic::gencell sky130::$model $name w $w l $l nf 1 guard 0 {*}$contacts
+        select cell $name
+        lassign [box values] llx lly urx ury
+        move e [expr {$centre - ($llx + $urx) / 2.0}]um
+        move n [expr {$y - $lly - $diff}]um
+        select clear
+        flatten -doinplace $name
+    }
+
+    # The switch's gate contact pad comes 0.2 um from the corner of the element's gate,
+    # under the 0.21 um poly spacing, so its west edge is trimmed by 0.02 um. The pad
+    # still encloses its contact by 0.06 um.
+    erase_poly [expr {$x + 0.055}] [expr {$y + 0.3}] [expr {$x + 0.075}] [expr {$y + 0.8}]
+
+    # vo contacts at both ends, the n-well tap west of the element
+    set west [expr {$x - 2.29}]
+    set east [expr {$x + 0.44}]
+    set tap [expr {$west - 0.9}]
+    rect nsd [expr {$tap - 0.205}] [expr {$y - 0.205}] [expr {$tap + 0.205}] [expr {$y + 0.205}]
+    rect nsc [expr {$tap - 0.085}] [expr {$y - 0.085}] [expr {$tap + 0.085}] [expr {$y + 0.085}]
+    rect li [expr {$tap - 0.165}] [expr {$y - 0.085}] $west [expr {$y + 0.085}]
+    rect nwell [expr {$tap - 0.5}] [expr {$y - 0.75}] [expr {$x + 1.2}] [expr {$y + 0.75}]
+
+    # vo: east contact round the north side to the west one, clear of the switch gate
+    rect m1 $east [expr {$y - 0.15}] [expr {$east + 0.6}] [expr {$y + 0.15}]
+    rect m1 [expr {$east + 0.3}] [expr {$y - 0.15}] [expr {$east + 0.6}] [expr {$y + 1.25}]
+    rect m1 [expr {$west - 0.115}] [expr {$y + 0.95}] [expr {$east + 0.6}] [expr {$y + 1.25}]
+    rect m1 [expr {$west - 0.115}] [expr {$y - 0.15}] [expr {$west + 0.115}] [expr {$y + 1.25}]
+
+    # vf: shared contact down to the element's gate contacts
+    rect m1 [expr {$x - 0.4}] [expr {$y - 0.645}] [expr {$x + 0.115}] [expr {$y - 0.415}]
+    rect m1 [expr {$x - 0.115}] [expr {$y - 0.645}] [expr {$x + 0.115}] [expr {$y + 0.1}]
+
+    dict set devices element [dict create vo [list $west $y] vf [list [expr {$x - 1.2}] \
+        [expr {$y - 0.53}]] adapt_b [list [expr {$x + 0.22}] [expr {$y + 0.53}]]]
+}
+
 proc draw_core {} {
     set field [golar_draw_capacitors]
     load golar_core
     drc off
     units microns
-    set nfet sky130_fd_pr__nfet_01v8
-    set pfet sky130_fd_pr__pfet_01v8
+    snap internal
 
     # Ring vias on the bottom side only: with a second side the generator puts
     # the corner contacts of the two sides too close together (mcon.2).
     set rail {viagb 100}
 
-    # field pins
-    set fieldx 36.5
-    foreach net {vss vo pd vf} {
-        lassign [dict get $field pins $net] layer llx lly urx ury
-        set pin($net) [list [string map {met m} $layer] [expr {$fieldx + $urx}] \
-            [expr {($lly + $ury) / 2.0}]]
+    # mirror row: bias reference, amplifier bias, cascode sink, the two follower sinks
+    set mirror {XMref_bias XMamp XMsfsink XMsink XMsink_ref}
+    row 0 0 1.2 $mirror $rail
+
+    # The field's south vo line is level with the highest bus. Short mirror devices would
+    # bring the field down onto the south strap, so the buses start 6.6 um up at least.
+    set top [expr {max([row_height $mirror], 6.6)}]
+
+    # Buses over the mirror row, out and ref lowest so that they leave by the south-west
+    # corner without crossing a bias line. vo is the highest and meets the field's vo line.
+    foreach bus {out ref ibias vcas iref vo} {
+        set top [expr {$top + 1.0}]
+        set y($bus) $top
     }
-    lassign $pin(pd) pdlayer - pdy
-    lassign $pin(vf) vflayer - vfy
-    if {$vfy - $pdy < 9.0} {
-        error "the vf pin must be 9 um or more above the pd pin to fit the feedback column"
-    }
 
-    # mirror row: bias reference, amplifier load reference, cascode sink, follower sink
-    row 0 0 1.2 [list \
-        XMref_bias $nfet 5 4 $rail  XMamp $nfet 4 4 $rail \
-        XMsfsink $nfet 1 4 $rail  XMsink $nfet 5 4 $rail]
+    # middle row: amplifier input and cascode (mirrored so that the input drain meets the
+    # cascode source), cascode follower, diode stack, output and reference followers
+    set middle {XMin XMcas XMsf XMstack XMfol XMfol_ref}
+    set base [expr {$y(vo) + 1.2}]
+    row -0.3 $base 1.2 $middle $rail {XMin XMcas}
+    set top [expr {$base + [row_height $middle]}]
+    set y(vdd) [expr {$top + 0.7}]
+    set y(ampref) [expr {$y(vdd) + 1.0}]
 
-    # diode stack, cascode follower, amplifier cascode and input, output follower
-    row -0.3 10.8 1.2 [list \
-        XMstack $nfet 0.42 8 $rail  XMsf $nfet 4 1 $rail  XMcas $nfet 1 1 $rail \
-        XMin $nfet 5 2 $rail  XMfol ${nfet}_lvt 10 1 $rail]
+    # amplifier load pair, mirrored so that the load drain meets the vo riser
+    set riser [expr {([at XMstack east] + [at XMfol west]) / 2.0}]
+    lassign [size XMload] - - length
+    set x [expr {$riser - 2 * $length - 4.29}]
+    row $x [expr {$y(ampref) + 1.0}] 2.0 {XMref_amp XMload} {} {XMref_amp XMload}
 
-    # amplifier load pair
-    row 1.0 27.4 2.0 [list XMref_amp $pfet 1 8 {}  XMload $pfet 1 8 {}]
-
-    # Feedback transistor at the pd pin, expansive element above it at the vf pin.
-    # The element is flipped so that its vo side faces west, away from the field.
-    set x 32.5
-    mos XMfb $nfet 8 1 $x $pdy $rail
-    mos XMel $pfet 0.42 2 $x [expr {$vfy - 0.53}] {} 1
-
-    foreach device {XMref_bias XMamp XMsfsink XMsink XMin XMref_amp XMload XMel} {
+    foreach device {XMref_bias XMamp XMsfsink XMsink XMsink_ref XMin XMref_amp XMload} {
         tie $device
     }
 
-    # lower channel
-    net 7.6 {XMref_bias d XMref_bias g XMamp g XMsfsink g XMsink g XMstack s}
-    net 8.6 {XMsfsink d XMsf s XMcas gb}
-    net 9.6 {XMsink d XMfol s}
+    # field, its vo line level with the vo bus
+    set fieldx 36.0
+    lassign [dict get $field pins vo] - - vo1 - vo2
+    set fieldy [expr {$y(vo) - ($vo1 + $vo2) / 2.0}]
 
-    # cascode source to input drain
-    lassign [at XMcas s] x1 y
-    set x2 [lindex [at XMin d] 0]
-    via $x1 $y m1 m2
-    via $x2 $y m1 m2
-    segment m2 $x1 $y $x2 $y
-
-    # upper channel, vdd out to the feedback drain, vo out to its column
-    set vox 27.5
-    set vdd 24.4
-    set vo 25.4
-    net 23.4 {XMstack d XMstack g XMsf g} -1.0
-    net $vdd {XMsf d XMfol d XMref_amp s XMload s} [list -1.0 [lindex [at XMfb d] 0]]
-    net $vo {XMcas d XMfol g XMload d} $vox
-    net 26.4 {XMamp d XMref_amp d XMref_amp gb XMload gb}
-    lassign [at XMfb d] x y
-    via $x $y m1 m2
-    segment m2 $x $vdd $x $y
-    via $x $vdd m2 m3
-
-    # vo column from its pin up to the element
-    lassign $pin(vo) layer pinx y
-    via $vox $vo m2 m3
-    via $vox $y m2 $layer
-    segment $layer $vox $y $pinx $y 0.5
-    lassign [at XMel s] x y
-    via $x $y m1 m2
-    segment m2 $vox $y $x $y
-    segment m2 $vox [lindex $pin(vo) 2] $vox $y
-
-    # pd
-    lassign [at XMfb s] x y
-    via $x $y m1 $pdlayer
-    segment $pdlayer $x $y [lindex $pin(pd) 1] $y 0.5
-
-    # vf: feedback gate up to the element gate, element drain to gate, gate to pin
-    segment m1 {*}[at XMfb g] {*}[at XMel gb]
-    lassign [at XMel d] x y
-    lassign [at XMel g] gx gy
-    rect m1 [expr {$x + 0.115}] $y [expr {$gx + 0.9}] [expr {$gy + 0.115}]
-    via $gx $gy m1 $vflayer
-    segment $vflayer $gx $gy [lindex $pin(vf) 1] $gy 0.5
-
-    # ground: both rails and the feedback ring on one trunk to the pin
-    set vssx 26.2
-    set ring [lindex [at XMfb ring] 1]
-    segment m1 -0.5 0 $vssx 0
-    segment m1 -0.8 10.8 $vssx 10.8
-    segment m1 $vssx $ring [lindex [at XMfb g] 0] $ring
-    foreach y [list 0 10.8 $ring] {
-        via $vssx $y m1 m2
+    # Light shield: one vss plane on met5 over the whole core. It is painted before any
+    # via4, because met5 painted later over a via4 replaces the cut.
+    set west -4.0
+    set south -1.8
+    set east [expr {$fieldx + [dict get $field width] + 0.5}]
+    set north [expr {$fieldy + [dict get $field height]}]
+    rect m5 $west $south $east $north
+    foreach net {vss vo pd vf} {
+        lassign [dict get $field pins $net] layer - lly - ury
+        set pin($net) [list [string map {met m} $layer] $fieldx \
+            [expr {$fieldy + ($lly + $ury) / 2.0}]]
     }
-    lassign $pin(vss) layer pinx y
-    segment m2 $vssx 0 $vssx $ring
-    via $vssx $y m2 $layer
-    segment $layer $vssx $y $pinx $y 0.5
-
-    # pd_amp from the input gate, ending beside pd
-    lassign [at XMin g] x y
-    via $x $y m1 m4
-    segment m4 $x $y $x $pdy
-    segment m4 $x $pdy 30.5 $pdy
-
-    # MIM field
-    box ${fieldx}um 0um ${fieldx}um 0um
+    box ${fieldx}um ${fieldy}um ${fieldx}um ${fieldy}um
     getcell golar_capacitors
+    lassign $pin(vf) - - vfy
+    lassign $pin(pd) - - pdy
 
-    # ports, then the two nets that benches probe
-    label_net vdd m3 -0.8 $vdd 1
-    label_net vss [lindex $pin(vss) 0] 27.0 [lindex $pin(vss) 2] 2
-    label_net iref m3 -0.8 23.4 3
-    label_net pd $pdlayer 34.5 $pdy 4
-    label_net pd_amp m4 30.3 $pdy 5
-    label_net out m3 [lindex [at XMfol s] 0] 9.6 6
-    label_net vf $vflayer 34.5 $vfy
-    label_net vo [lindex $pin(vo) 0] 30.0 [lindex $pin(vo) 2]
+    # lower buses
+    net $y(out) {XMsink d XMfol s} -2.2
+    net $y(ref) {XMsink_ref d XMfol_ref s} -3.2
+    net $y(ibias) {XMref_bias d XMref_bias g XMamp g XMsfsink g XMsink g XMsink_ref g XMstack s} -3.75
+    net $y(vcas) {XMsfsink d XMsf s XMcas gb}
+    net $y(iref) {XMstack d XMstack gb XMsf gb} -3.75
+    net $y(vo) {XMcas d XMfol gb} $fieldx
+
+    # input drain to cascode source
+    lassign [at XMcas s] x1 y1
+    set x2 [lindex [at XMin d] 0]
+    via $x1 $y1 m1 m2
+    via $x2 $y1 m1 m2
+    segment m2 $x1 $y1 $x2 $y1
+
+    # feedback transistor under the vf line, its upper gate contact on it
+    lassign [size XMfb] model w
+    set x 31.8
+    mos XMfb $x [expr {$vfy - [gate_offset $model $w]}] $rail
+
+    # upper buses
+    net $y(vdd) {XMsf d XMfol d XMfol_ref d XMref_amp s XMload s XMfb d} -1.8
+    net $y(ampref) {XMamp d XMref_amp d XMref_amp gb XMload gb}
+
+    # element and switch above the vf line, spaced from the vdd wells
+    set ex 31.0
+    set ey [expr {$vfy + 4.0}]
+    element $ex $ey
+
+    # vo: riser from the bus through the load drain to the element
+    lassign [at element vo] x y1
+    via $riser $y(vo) m2 m3
+    lassign [at XMload d] - load
+    via $riser $load m1 m2
+    segment m2 $riser $y(vo) $riser $y1
+    via $riser $y1 m2 m3
+    segment m3 $riser $y1 $x $y1 0.5
+    via $x $y1 m1 m3
+
+    # vf: field line west to the reference follower gate, with the feedback gate and
+    # the element's gate row on it
+    lassign [at XMfol_ref g] rx ry
+    segment m4 $rx $vfy $fieldx $vfy 1.6
+    via $rx $ry m1 m2
+    segment m2 $rx $ry $rx $vfy
+    via $rx $vfy m2 m4
+    lassign [at XMfb g] x y1
+    via $x $y1 m1 m4
+    lassign [at element vf] x y1
+    via $x $y1 m1 m2
+    segment m2 $x $y1 $x $vfy
+    via $x $vfy m2 m4
+
+    # pd: feedback source up across the vf line to the field's pd line, then north
+    lassign [at XMfb s] x y1
+    via $x $y1 m1 m2
+    segment m2 $x $y1 $x $pdy
+    via $x $pdy m2 m3
+    segment m3 $x $pdy $fieldx $pdy 1.2
+    set pdx [expr {$fieldx - 1.5}]
+
+    # ground: row rails and the feedback ring down to the plane
+    set ring [lindex [at XMfb ring] 1]
+    segment m1 -0.5 0 [at XMsink_ref east] 0
+    segment m1 -0.8 $base [at XMfol_ref east] $base
+    foreach {x y1} [list -0.5 0 -0.8 $base [at XMfol_ref east] $base 31.8 $ring] {
+        via $x $y1 m1 m5
+    }
+    foreach device $mirror {
+        via [lindex [at $device g] 0] 0 m1 m4
+    }
+
+    # adapt inverter in the north-west, under the vdd strap
+    set inverter {XMadapt_p XMadapt_n}
+    set iy [expr {$north - 8.0 - [row_height $inverter]}]
+    row 4.0 $iy 2.5 $inverter $rail
+    tie XMadapt_p
+    tie XMadapt_n
+    via [expr {[at XMadapt_n east] - 0.6}] $iy m1 m5
+    segment m1 -1.8 $iy [at XMadapt_p west] $iy
+    via -1.8 $iy m1 m4
+    set y(adapt) [expr {[at XMadapt_p top] + 0.8}]
+    net $y(adapt) {XMadapt_p g XMadapt_n g} -3.75
+    set y(adapt_b) [expr {$iy - 1.0}]
+    lassign [at element adapt_b] x y1
+    net $y(adapt_b) {XMadapt_p d XMadapt_n d} $x
+    via $x $y1 m1 m2
+    segment m2 $x $y1 $x $y(adapt_b)
+    via $x $y(adapt_b) m2 m3
+
+    # pd_amp from the input gate north, then east to beside pd
+    lassign [at XMin g] x y1
+    set pdampx [expr {$pdx - 1.5}]
+    set turn [expr {$north - 3.2}]
+    via $x $y1 m1 m4
+    segment m4 $x $y1 $x $turn 0.4
+    segment m4 $x $turn $pdampx $turn 0.4
+    segment m4 $pdampx $turn $pdampx [expr {$north - 0.2}] 0.4
+    segment m3 $pdx $pdy $pdx [expr {$north - 0.25}] 0.5
+
+    # vss: south strap, field ring down to it
+    rect m4 -1.6 $south $east -0.2
+    foreach x [list 5.0 20.0 [expr {$fieldx + 30}] [expr {$fieldx + 70}]] {
+        via $x -1.0 m4 m5
+    }
+    lassign $pin(vss) - - y1
+    rect m3 [expr {$fieldx - 2.3}] [expr {$y1 - 0.6}] $fieldx [expr {$y1 + 0.6}]
+    segment m3 [expr {$fieldx - 1.8}] -1.0 [expr {$fieldx - 1.8}] $y1 1.0
+    via [expr {$fieldx - 1.8}] -1.0 m3 m4
+
+    # vdd: north strap, down the west edge to the vdd bus
+    set strap_end [expr {$pdampx - 0.9}]
+    rect m4 $west [expr {$north - 1.4}] $strap_end $north
+    segment m4 -1.8 $y(vdd) -1.8 $north 1.0
+    via -1.8 $y(vdd) m3 m4
+
+    # out and ref down to the south edge
+    foreach {bus x} {out -2.2 ref -3.2} {
+        via $x $y($bus) m3 m4
+        segment m4 $x $south $x $y($bus) 0.5
+    }
+
+    # boundary
+    box ${west}um ${south}um ${east}um ${north}um
+    units internal
+    property FIXED_BBOX [box values]
+    units microns
+
+    # ports in the order of the schematic, each touching the boundary
+    pin vdd m4 1 $west [expr {$north - 1.4}] [expr {$west + 1.0}] $north
+    pin vss m4 2 -1.6 $south -0.6 -0.2
+    pin iref m3 3 $west [expr {$y(iref) - 0.25}] [expr {$west + 0.5}] [expr {$y(iref) + 0.25}]
+    pin pd m3 4 [expr {$pdx - 0.25}] [expr {$north - 0.5}] [expr {$pdx + 0.25}] $north
+    pin pd_amp m4 5 [expr {$pdampx - 0.2}] [expr {$north - 0.5}] [expr {$pdampx + 0.2}] $north
+    pin out m4 6 -2.45 $south -1.95 [expr {$south + 0.5}]
+    pin ref m4 7 -3.45 $south -2.95 [expr {$south + 0.5}]
+    pin ibias m3 8 $west [expr {$y(ibias) - 0.25}] [expr {$west + 0.5}] [expr {$y(ibias) + 0.25}]
+    pin adapt m3 9 $west [expr {$y(adapt) - 0.25}] [expr {$west + 0.5}] [expr {$y(adapt) + 0.25}]
+
+    # nets that benches probe
+    label_net vf m4 [expr {$fieldx - 0.5}] $vfy
+    label_net vo m3 [expr {$fieldx - 0.5}] $y(vo)
 }
 
 if {[catch {draw_core} result]} {
