@@ -1,20 +1,33 @@
 # GOLAR channel: layout, benches, tests and sign-off
 
+SHELL := /bin/bash
 SIGNOFF ?= signoff
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function gain bandwidth overshoot noise range supply stability startup
+CHANNEL := signoff/golar.toml
+PACKAGES := build/packages.stamp
 
-.PHONY: channel check layout plot-layout signoff clean
+.PHONY: channel check layout plot-layout signoff results clean
 
-# every bench of the whole channel at the typical corner, figures printed
-channel:
-	@for bench in $(BENCHES); do $(SIGNOFF) sim signoff/golar.toml $$bench --corner tt || exit 1; done
+# Python packages, installed again whenever requirements.txt changes
+$(PACKAGES): requirements.txt
+	@mkdir -p $(@D)
+	PIP_DISABLE_PIP_VERSION_CHECK=1 PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
 
-check:
+# every bench of the channel configuration at the typical corner, figures printed
+channel: layout $(PACKAGES)
+	@benches=$$($(PYTHON) -m crossings.run --config $(CHANNEL) --list-benches) || exit 1; \
+	failed=""; \
+	for bench in $$benches; do \
+	  $(SIGNOFF) sim $(CHANNEL) $$bench --corner tt || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "channel: not met or not run at tt:$$failed"; exit 1; fi
+
+check: layout $(PACKAGES)
 	$(PYTHON) -m pytest -q
 
 # drawn core, from the Magic script into build/layout
@@ -32,41 +45,62 @@ plot-layout: doc/golar_core_layout.png
 doc/golar_core_layout.png: build/layout/golar_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
-signoff: layout
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+# Each configuration's last line is its verdict, and only SIGNOFF PASS is signed off.
+# SIGNOFF OPEN exits 0, so the verdict lines are read rather than the exit status.
+signoff: layout $(PACKAGES)
+	@mkdir -p build/logs
+	@verdicts=(); status=0; \
+	for config in $(CONFIGS); do \
+	  log=build/logs/signoff_$$(basename $$config .toml).log; \
+	  $(SIGNOFF) run $$config 2>&1 | tee $$log; \
+	  code=$${PIPESTATUS[0]}; \
+	  verdict=$$(grep -v '^[[:space:]]*$$' $$log | tail -n 1); \
+	  case "$$verdict" in \
+	    "SIGNOFF PASS"*) [ "$$code" = 0 ] || { verdict="$$verdict (exit $$code)"; status=1; } ;; \
+	    "SIGNOFF "*) status=1 ;; \
+	    *) verdict="no verdict line (exit $$code), see $$log"; status=1 ;; \
+	  esac; \
+	  verdicts+=("$$config: $$verdict"); \
+	done; \
+	echo; printf '%s\n' "$${verdicts[@]}"; exit $$status
 
-# every bench once at each crossing corner, outside CI; the table goes to doc/ with any failures
+# the README's results block, from what make signoff left in build/signoff
+results: $(PACKAGES)
+	$(PYTHON) -m datasheet.rows --readme README.md $(CONFIGS)
+
+# every bench once at each crossing corner, outside CI; the table goes to doc/ and the summary to the README
 CROSSING_WORKERS ?= 4
 
 # the model and the extracted channel over the light range at every corner, outside CI
 MODEL_WORKERS ?= 3
 
 .PHONY: model-sweep
-model-sweep: layout
+model-sweep: layout $(PACKAGES)
 	$(PYTHON) -m model.sweep --workers $(MODEL_WORKERS) --signoff "$(SIGNOFF)"
 
+# compared with signoff's table of the CI corners, so make signoff comes first
 .PHONY: crossings
-crossings: layout
-	@status=0; $(PYTHON) -m crossings.run --workers $(CROSSING_WORKERS) --signoff "$(SIGNOFF)" || status=$$?; \
+crossings: layout $(PACKAGES)
+	@status=0; $(PYTHON) -m crossings.run --workers $(CROSSING_WORKERS) --signoff "$(SIGNOFF)" --readme README.md || status=$$?; \
 	if [ -s build/crossings/table.md ]; then cp build/crossings/table.md doc/crossings.md; fi; exit $$status
 
 clean:
 	rm -rf build .pytest_cache
 
-# datasheet: overshoot runs of the extracted core into build/datasheet, then the curves and the row table.
+# datasheet: overshoot runs of the extracted core into build/datasheet, then the curves and the row tables.
 # It reads what make signoff and make model-sweep left in build/ and runs neither.
 DATASHEET_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 DATASHEET_INPUTS := build/layout/golar_core.gds build/model/sweep.csv build/model/noise_tt_100p.csv \
-	$(foreach config,$(CONFIGS),$(addprefix build/signoff/$(basename $(notdir $(config)))/spec/,table.md values.csv))
+	$(foreach config,$(CONFIGS),$(addprefix build/signoff/$(basename $(notdir $(config)))/,spec/table.md spec/values.csv report.json))
 
 .PHONY: datasheet datasheet-inputs datasheet-steps
 datasheet: datasheet-steps
 	$(PYTHON) -m datasheet.curves steps --runs build/datasheet --corners "$(DATASHEET_CORNERS)" --out doc/golar_steps.png
-	$(PYTHON) -m datasheet.curves light --sweep build/model/sweep.csv --out doc/golar_vs_light.png
+	$(PYTHON) -m datasheet.curves light --sweep build/model/sweep.csv --config $(CHANNEL) --out doc/golar_vs_light.png
 	$(PYTHON) -m datasheet.curves noise --noise build/model/noise_tt_100p.csv --out doc/golar_noise_spectrum.png
-	$(PYTHON) -m datasheet.rows --doc doc/datasheet.md $(CONFIGS)
+	$(PYTHON) -m datasheet.rows --doc doc/datasheet.md --readme README.md $(CONFIGS)
 
-datasheet-inputs:
+datasheet-inputs: $(PACKAGES)
 	@missing=""; for file in $(DATASHEET_INPUTS); do test -s $$file || missing="$$missing $$file"; done; \
 	if [ -n "$$missing" ]; then echo "datasheet: missing$$missing (run make signoff and make model-sweep first)"; exit 1; fi
 
@@ -74,7 +108,8 @@ datasheet-inputs:
 datasheet-steps: datasheet-inputs
 	@mkdir -p build/datasheet
 	@for corner in $(DATASHEET_CORNERS); do \
-	  echo "overshoot at $$corner"; \
-	  $(SIGNOFF) sim signoff/golar.toml overshoot --corner $$corner --samples 0 -j 1 --out build/datasheet/overshoot_$$corner \
-	    > build/datasheet/overshoot_$$corner.log 2>&1 || { tail -20 build/datasheet/overshoot_$$corner.log; exit 1; }; \
+	  log=build/datasheet/overshoot_$$corner.log; start=$$SECONDS; \
+	  if $(SIGNOFF) sim $(CHANNEL) overshoot --corner $$corner --samples 0 -j 1 --out build/datasheet/overshoot_$$corner > $$log 2>&1; \
+	  then echo "overshoot  $$corner  ok  $$((SECONDS - start)) s"; \
+	  else echo "overshoot  $$corner  failed  $$((SECONDS - start)) s, see $$log"; tail -20 $$log; exit 1; fi; \
 	done

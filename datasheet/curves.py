@@ -18,11 +18,16 @@ from matplotlib.ticker import EngFormatter  # noqa: E402
 from PIL import Image  # noqa: E402
 
 from datasheet import DatasheetError  # noqa: E402
+from datasheet import rows  # noqa: E402
 from measure import MeasureError, wrdata  # noqa: E402
 
+CONFIG = "signoff/golar.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:purple", "ff_cold": "tab:green", "ff_hot": "tab:red"}
 SPARE_COLOURS = ["tab:orange", "tab:brown", "tab:olive", "tab:cyan", "tab:pink", "tab:gray"]
+MARKERS = {"tt": "o", "ss_cold": "s", "ss_hot": "D", "ff_cold": "^", "ff_hot": "v"}
+SPARE_MARKERS = ["P", "X", "*", "h", "<", ">"]
+LIMIT_COLOUR = "tab:orange"
 
 # overshoot bench: light levels in nA, step ratios, step time
 STEP_LEVELS = [("0.1", "100 pA"), ("20", "20 nA")]
@@ -143,6 +148,13 @@ def colour(corner, known):
     return SPARE_COLOURS[spare.index(corner) % len(SPARE_COLOURS)]
 
 
+def marker(corner, known):
+    if corner in MARKERS:
+        return MARKERS[corner]
+    spare = [name for name in known if name not in MARKERS]
+    return SPARE_MARKERS[spare.index(corner) % len(SPARE_MARKERS)]
+
+
 def save(figure, out):
     """Write the figure as a PNG of a 128-colour palette, which keeps it well under 100 kB."""
     out = Path(out)
@@ -177,28 +189,65 @@ def plot_steps(runs, corners, out):
     save(figure, out)
 
 
+# panel label, the sweep's model and simulated columns with the line style of each,
+# and the rows whose limits are marked, each at the light level where it applies (A)
 LIGHT_PANELS = [
-    ("gain per decade of diode current (V/dec)", [("gain_diode_vpdec", "sim_gain_diode_vpdec", "-", "o")]),
-    ("-3 dB bandwidth (Hz)", [("bw_hz", "sim_bw_hz", "-", "o")]),
-    ("overshoot (%)", [("os_up_pct", "sim_os_up_pct", "-", "^"), ("os_down_pct", "sim_os_down_pct", "--", "v")]),
-    ("RMS contrast noise, 1 Hz to 10 kHz (%)", [("noise_pct", "sim_noise_pct", "-", "o")]),
+    ("gain per decade of diode current (V/dec)", [("gain_diode_vpdec", "sim_gain_diode_vpdec", "-")], [("gain", 1e-9)]),
+    ("-3 dB bandwidth (Hz)", [("bw_hz", "sim_bw_hz", "-")], [("bandwidth", 1e-10)]),
+    ("overshoot (%)", [("os_up_pct", "sim_os_up_pct", "-"), ("os_down_pct", "sim_os_down_pct", "--")],
+     [("overshoot_100p", 1e-10)]),
+    ("RMS contrast noise, 1 Hz to 10 kHz (%)", [("noise_pct", "sim_noise_pct", "-")], [("noise", 1e-10)]),
 ]
 
 
-def plot_light(sweep, out):
-    rows = read_sweep(sweep)
-    corners = list(dict.fromkeys(row["corner"] for row in rows))
-    failed = [row for row in rows if row["status"] != "ok"]
+def light_limits(config_path, root=None):
+    """The limits marked on each panel, from the rows of the configuration: (level, low, high) a row."""
+    config = rows.read_config(config_path, root)
+    specs = {spec["name"]: spec for spec in config.rows.values()}
+    limits = []
+    for label, _, marked in LIGHT_PANELS:
+        panel = []
+        for name, level in marked:
+            spec = specs.get(name)
+            if spec is None:
+                raise DatasheetError(f"{config_path}: no row {name} to mark on the panel {label!r}")
+            if "min" not in spec and "max" not in spec:
+                raise DatasheetError(f"{config_path}: row {name} has no limit")
+            panel.append((name, level, spec.get("min"), spec.get("max"), spec.get("unit", "")))
+        limits.append(panel)
+    return limits
 
-    figure, axes = plt.subplots(2, 2, figsize=(9, 6.2), sharex=True)
-    for axis, (label, series) in zip(axes.flat, LIGHT_PANELS):
+
+def mark_limit(axis, level, low, high, unit):
+    """A bar on each bound at the level where the row applies, and a line between two bounds."""
+    for bound in (low, high):
+        if bound is not None:
+            axis.plot([level / 1.6, level * 1.6], [bound, bound], color=LIMIT_COLOUR, linewidth=2.5,
+                      solid_capstyle="butt", zorder=3)
+            axis.annotate(f"{bound:g} {unit}", (level * 1.7, bound), color=LIMIT_COLOUR, fontsize=7,
+                          va="center", zorder=3)
+    if low is not None and high is not None:
+        axis.plot([level, level], [low, high], ":", color=LIMIT_COLOUR, linewidth=1.2, zorder=3)
+
+
+def plot_light(sweep, out, config=CONFIG, root=None):
+    rows_of_sweep = read_sweep(sweep)
+    limits = light_limits(config, root)
+    corners = list(dict.fromkeys(row["corner"] for row in rows_of_sweep))
+    failed = [row for row in rows_of_sweep if row["status"] != "ok"]
+
+    figure, axes = plt.subplots(2, 2, figsize=(9.6, 6.4), sharex=True)
+    for axis, (label, series, _), marked in zip(axes.flat, LIGHT_PANELS, limits):
         for corner in corners:
-            here = sorted((row for row in rows if row["corner"] == corner), key=lambda row: row["light_a"])
+            here = sorted((row for row in rows_of_sweep if row["corner"] == corner), key=lambda row: row["light_a"])
             light = np.array([row["light_a"] for row in here])
-            for model, simulated, style, marker in series:
+            for model, simulated, style in series:
+                fill = "none" if style == "-" else colour(corner, corners)
                 axis.plot(light, [row[model] for row in here], style, color=colour(corner, corners), linewidth=1)
-                axis.plot(light, [row[simulated] for row in here], marker, color=colour(corner, corners),
-                          markerfacecolor="none", markersize=5, linestyle="none")
+                axis.plot(light, [row[simulated] for row in here], marker(corner, corners), color=colour(corner, corners),
+                          markerfacecolor=fill, markersize=5, linestyle="none")
+        for _, level, low, high, unit in marked:
+            mark_limit(axis, level, low, high, unit)
         axis.set_xscale("log")
         axis.set_ylabel(label, fontsize=9)
         axis.grid(True, linewidth=0.3)
@@ -206,16 +255,18 @@ def plot_light(sweep, out):
     for axis in axes[1]:
         axis.set_xlabel("photocurrent")
 
-    handles = [Line2D([], [], color=colour(corner, corners), label=corner) for corner in corners]
+    handles = [Line2D([], [], color=colour(corner, corners), marker=marker(corner, corners), markerfacecolor="none",
+                      label=corner) for corner in corners]
     handles += [
         Line2D([], [], color="0.4", label="model"),
         Line2D([], [], color="0.4", marker="o", markerfacecolor="none", linestyle="none", label="extracted core"),
-        Line2D([], [], color="0.4", marker="^", markerfacecolor="none", linestyle="-", label="+20 % step"),
-        Line2D([], [], color="0.4", marker="v", markerfacecolor="none", linestyle="--", label="-20 % step"),
+        Line2D([], [], color="0.4", marker="o", markerfacecolor="none", linestyle="-", label="+20 % step"),
+        Line2D([], [], color="0.4", marker="o", markerfacecolor="0.4", linestyle="--", label="-20 % step"),
+        Line2D([], [], color=LIMIT_COLOUR, linewidth=2.5, label="row limit, at\nthe level it holds"),
     ]
     figure.legend(handles=handles, fontsize=8, loc="center right")
     figure.suptitle("GOLAR against light: model (lines) and extracted core (markers)")
-    figure.tight_layout(rect=(0, 0.04 if failed else 0, 0.84, 1))
+    figure.tight_layout(rect=(0, 0.04 if failed else 0, 0.83, 1))
     if failed:
         levels = ", ".join(f"{row['corner']} at {amps(row['light_a'])}" for row in failed)
         figure.text(0.01, 0.01, f"No model figures (the level failed): {levels}", fontsize=8)
@@ -257,6 +308,7 @@ def main(argv=None):
     steps.add_argument("--out", required=True)
     light = commands.add_parser("light", help="figures against light from the model sweep")
     light.add_argument("--sweep", required=True, help="sweep.csv of the model sweep")
+    light.add_argument("--config", default=CONFIG, help=f"configuration whose row limits are marked (default {CONFIG})")
     light.add_argument("--out", required=True)
     noise = commands.add_parser("noise", help="output noise density from the model and the extracted core")
     noise.add_argument("--noise", required=True, help="noise table of the model sweep")
@@ -270,7 +322,7 @@ def main(argv=None):
                 raise DatasheetError("no corners")
             plot_steps(args.runs, corners, args.out)
         elif args.figure == "light":
-            for row in plot_light(args.sweep, args.out):
+            for row in plot_light(args.sweep, args.out, args.config):
                 print(f"datasheet.curves: {row['corner']} at {amps(row['light_a'])} failed: {row['status']}")
         else:
             plot_noise(args.noise, args.out)

@@ -65,7 +65,7 @@ The first field put a Cload plate 2 um from a C1 plate at each corner of the act
 The bandwidth margin shrank on the extracted core
 -------------------------------------------------
 
-On the schematic with estimated wire loads the bandwidth at 100 pA was 575 Hz at ss_hot. On the extracted core it is 528 Hz, 5.5 % above the 500 Hz limit, and the tt mismatch samples reach down to 525 Hz. The drawn core has 126 fF from vo to vss and 163 fF from vf to vss, where the schematic estimated 10 fF and 5 fF. About 9.5 fF of that comes from every MIM unit: Magic's extraction counts met4 over the unit's met3 bottom plate (84 aF/um2 and its fringe), although the capm plate lies between them on the same net as the met4. That is 57 fF on vo and 133 fF on vf, and 9.5 fF more across C2 and across Clead. With those amounts taken out of the extracted netlist by hand, one ngspice run of the ss_hot bench gave 550 Hz, so about 22 Hz of the loss is this overlap and the rest is real wiring on vo (about 69 fF of met3 round the field). We keep the extraction as signoff makes it, which errs on the slow side, and leave the circuit as it is, because raising the amplifier bias to win the margin back would move the overshoot at ff_cold (16.7 % on the -20 % step) toward its 25 % limit.
+On the schematic with estimated wire loads the bandwidth at 100 pA was 575 Hz at ss_hot. On the extracted core it is 528 Hz, 5.5 % above the 500 Hz limit, and the tt mismatch samples reach down to 525 Hz. The drawn core has 126 fF from vo to vss and 163 fF from vf to vss, where the schematic estimated 10 fF and 5 fF. About 9.5 fF of that comes from every MIM unit: Magic's extraction counts met4 over the unit's met3 bottom plate (84 aF/um2 and its fringe), although the capm plate lies between them on the same net as the met4. That is 57 fF on vo and 133 fF on vf, and 9.5 fF more across C2 and across Clead. We keep the extraction as signoff makes it, which errs on the slow side, and leave the circuit as it is, because raising the amplifier bias to win the margin back would move the overshoot at ff_cold (16.7 % on the -20 % step) toward its 25 % limit.
 
 The model bench read the feedback transistor's noise eight decades low
 -----------------------------------------------------------------------

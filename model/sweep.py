@@ -23,6 +23,8 @@ def corners():
 def simulate(signoff, corner, out):
     """One corner's sweep, run as the crossings are; a run that fails still leaves its rows."""
     run = crossings.simulate(signoff, CONFIG, "sweep", corner, out / "runs" / corner)
+    state = "ok" if run.returncode == 0 else f"failed (exit {run.returncode})"
+    print(f"sweep {corner:<8} {state:<6} {run.seconds:4.0f} s", flush=True)
     return run.folder / "spec" / "sweep" / corner, run.returncode, run.folder / "sim.log"
 
 

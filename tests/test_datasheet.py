@@ -1,6 +1,11 @@
-"""Datasheet generation: the row table from signoff's files, and the curve script's inputs."""
+"""Datasheet generation: the row tables from signoff's files, and the curve script's inputs."""
 
+import json
+import shutil
+import subprocess
+import sys
 import textwrap
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -112,10 +117,9 @@ def project(tmp_path, table=TABLE, values=None, doc=DOC):
 
 
 def generated(tmp_path):
-    sections = rows.update("doc/datasheet.md", ["signoff/demo.toml"], root=tmp_path)
-    ((run, table),) = sections
-    assert run == "signoff run signoff/demo.toml"
-    return {row.name: row for row in table}
+    (section,) = rows.update("doc/datasheet.md", ["signoff/demo.toml"], root=tmp_path)
+    assert section.config == "signoff/demo.toml"
+    return {row.name: row for row in section.rows}
 
 
 # typical, worst and margin
@@ -127,16 +131,16 @@ def test_typical_worst_and_margin_whatever_the_order(tmp_path, order):
 
     bandwidth = table["bandwidth"]
     assert (bandwidth.typical, bandwidth.worst, bandwidth.where) == ("612 to 640", "528", "ss_hot")
-    assert bandwidth.margin == "5.52 %"
+    assert bandwidth.margin == "27.6 Hz"
     assert bandwidth.limit == "500 or more"
 
     overshoot = table["overshoot"]
     assert (overshoot.typical, overshoot.worst, overshoot.where) == ("13.7", "16.7", "ff_cold")
-    assert overshoot.margin == "33.2 %"
+    assert overshoot.margin == "8.30 points"
     assert overshoot.limit == "25 or less"
 
     gain = table["gain"]
-    assert (gain.worst, gain.where, gain.margin) == ("1.22", "ss_hot", "18.5 %")
+    assert (gain.worst, gain.where, gain.margin) == ("1.22", "ss_hot", "0.277 V/dec")
     assert gain.limit == "0.5 to 1.5"
     assert {row.source for row in table.values()} == {"extracted layout", "model against extracted layout"}
     assert [row.status for row in table.values()] == ["met", "met", "met", "not measured"]
@@ -152,10 +156,13 @@ def test_pending_row_stays_listed_without_a_figure(tmp_path):
     assert "| model_bandwidth | Model bandwidth against the transistors | -20 to 20 | % |" in text
 
 
-def test_margin_in_the_unit_about_zero():
-    limit = rows.Limit(-20.0, 20.0, "-20", "20")
-    assert rows.margin_text(-8.0, limit, "%") == "12.0 points"
+def test_margin_in_the_limits_own_unit():
+    assert rows.margin_text(-8.0, rows.Limit(-20.0, 20.0, "-20", "20"), "%") == "12.0 points"
     assert rows.margin_text(0.4, rows.Limit(None, 0.0, "", "0"), "mV") == "-0.400 mV"
+    assert rows.margin_text(527.59, rows.Limit(500.0, None, "500"), "Hz") == "27.6 Hz"
+    assert rows.margin_text(50.2501, rows.Limit(15.0, None, "15"), "deg") == "35.3 deg"
+    assert rows.margin_text(0.64296, rows.Limit(None, 1.0, "", "1"), "%") == "0.357 points"
+    assert rows.margin_text(480.0, rows.Limit(500.0, None, "500"), "Hz") == "-20.0 Hz"
 
 
 def test_rows_come_from_the_files(tmp_path):
@@ -199,7 +206,7 @@ def test_missing_file_fails_with_one_line(tmp_path, capsys, monkeypatch, name):
     spec = project(tmp_path)
     (spec / name).unlink()
     monkeypatch.setattr(rows, "ROOT", tmp_path)
-    assert rows.main(["signoff/demo.toml"]) == 1
+    assert rows.main(["--doc", "doc/datasheet.md", "signoff/demo.toml"]) == 1
     error = capsys.readouterr().err
     assert error.count("\n") == 1 and "no such file" in error and name in error
     assert "stale" in (tmp_path / "doc/datasheet.md").read_text()
@@ -247,6 +254,250 @@ def test_number_format():
     assert [rows.fmt(value) for value in (0, 1540.9, 527.591, 1.0579, 0.48758, -0.28)] == [
         "0", "1541", "528", "1.06", "0.488", "-0.280"
     ]
+
+
+# the README's results block
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+RESULTS_CONFIG = """\
+[library]
+cells = ["golar_core"]
+layout = "build/layout/{cell}.gds"
+
+[[bench]]
+name = "gain"
+deck = "benches/gain.sp"
+
+[[bench]]
+name = "bandwidth"
+deck = "benches/bandwidth.sp"
+
+[[bench]]
+name = "overshoot"
+deck = "benches/overshoot.sp"
+
+[[bench]]
+name = "range"
+deck = "benches/range.sp"
+
+[[bench]]
+name = "stability"
+deck = "benches/stability.sp"
+
+[[bench]]
+name = "model"
+command = "python3 -m model.bench"
+
+[[spec]]
+name = "gain"
+about = "Transient gain at 1 nA"
+figure = "gain.gain_vpd"
+min = 0.5
+max = 1.5
+unit = "V/dec"
+
+[[spec]]
+name = "bandwidth"
+about = "Bandwidth at 100 pA"
+figure = "bandwidth.bw_hz"
+min = 500
+unit = "Hz"
+
+[[spec]]
+name = "overshoot"
+about = "Overshoot on a +20 % step"
+figure = "overshoot.os_pct"
+max = 25
+unit = "%"
+
+[[spec]]
+name = "range"
+about = "Output distance from either rail"
+figure = "range.margin_mv"
+min = 200
+unit = "mV"
+
+[[spec]]
+name = "stability"
+about = "Loop phase margin"
+figure = "stability.pm_deg"
+min = 15
+unit = "deg"
+
+[[spec]]
+name = "model_bandwidth"
+about = "Model bandwidth against the transistors"
+figure = "model.bw_error_pct"
+min = -20
+max = 20
+unit = "%"
+
+[[goal]]
+figure = "spec.bandwidth"
+min = 750
+
+[[goal]]
+figure = "spec.overshoot"
+max = 20
+
+[[goal]]
+figure = "spec.range"
+min = 250
+"""
+
+README_TEXT = (
+    "# Demo\n\n## Results\n\nKept as it is.\n\n"
+    f"{rows.README_START}\n| stale | results |\n{rows.README_END}\n\n## Running it\n"
+)
+
+
+def results_project(tmp_path, table=None, values=None, report=None, config=RESULTS_CONFIG):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff/demo.toml").write_text(config)
+    folder = tmp_path / "build/signoff/demo"
+    (folder / "spec").mkdir(parents=True)
+    for name, text in (("spec/table.md", table), ("spec/values.csv", values), ("report.json", report)):
+        case = CASES / f"results_{Path(name).name}"
+        if text is None:
+            shutil.copy(case, folder / name)
+        elif text is not False:
+            (folder / name).write_text(text)
+    (tmp_path / "README.md").write_text(README_TEXT)
+    return folder
+
+
+def readme_rows(tmp_path):
+    (section,) = rows.update_readme("README.md", ["signoff/demo.toml"], root=tmp_path)
+    return section, {row.name: row for row in section.rows}
+
+
+def readme_line(tmp_path, about):
+    """The row's line in the rows table, which comes before the goals."""
+    lines = (tmp_path / "README.md").read_text().splitlines()
+    return next(line for line in lines if line.startswith(f"| {about} |"))
+
+
+def test_readme_worst_is_signoffs_own_not_the_least():
+    # the gain row's least figure (0.956 at ss_cold) is further from 1.5 than 1.058 at tt is from 0.5
+    table = rows.read_table(CASES / "results_table.md")
+    gain = table[0]
+    assert (gain.worst, gain.where, gain.least) == (1.0579, "tt", 0.95555)
+
+
+def test_readme_rows_with_units_margins_and_ranges(tmp_path):
+    results_project(tmp_path)
+    _, table = readme_rows(tmp_path)
+    assert (table["gain"].worst, table["gain"].where, table["gain"].margin) == ("1.06", "tt", "0.442 V/dec")
+    assert readme_line(tmp_path, "Transient gain at 1 nA") == (
+        "| Transient gain at 1 nA | 0.5 to 1.5 V/dec | 1.06 V/dec | tt | 0.442 V/dec | 0.956 to 1.06 "
+        "| extracted layout | met |"
+    )
+    # a min row in Hz and a max row in percent, each margin in the limit's own unit
+    assert readme_line(tmp_path, "Bandwidth at 100 pA") == (
+        "| Bandwidth at 100 pA | 500 Hz or more | 528 Hz | ss_hot | 27.6 Hz | 528 to 725 | extracted layout | met |"
+    )
+    assert readme_line(tmp_path, "Overshoot on a +20 % step") == (
+        "| Overshoot on a +20 % step | 25 % or less | 16.7 % | ff_cold | 8.30 points | 0.989 to 16.7 "
+        "| extracted layout | met |"
+    )
+    assert table["range"].margin == "80.2 mV"
+    assert table["stability"].margin == "35.2 deg"
+    assert table["model_bandwidth"].margin == "19.9 points"
+    assert table["model_bandwidth"].source == "model against extracted layout"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_readme_rows_whatever_the_order(tmp_path, order):
+    header, *lines = (CASES / "results_values.csv").read_text().splitlines()
+    table_head, *table_lines = (CASES / "results_table.md").read_text().splitlines()
+    results_project(
+        tmp_path,
+        table="\n".join([table_head, table_lines[0], *table_lines[1:][::order]]) + "\n",
+        values="\n".join([header, *lines[::order]]) + "\n",
+    )
+    _, table = readme_rows(tmp_path)
+    assert (table["bandwidth"].worst, table["bandwidth"].where, table["bandwidth"].spread) == ("528", "ss_hot", "528 to 725")
+    assert (table["range"].typical, table["range"].where) == ("303 to 1291", "ff_hot")
+    assert (table["gain"].worst, table["gain"].where) == ("1.06", "tt")
+
+
+def test_readme_goals_from_the_report(tmp_path):
+    results_project(tmp_path)
+    section, _ = readme_rows(tmp_path)
+    goals = {goal.figure: goal for goal in section.goals}
+    assert list(goals) == ["spec.bandwidth", "spec.overshoot", "spec.range"]
+    bandwidth = goals["spec.bandwidth"]
+    assert (bandwidth.target, bandwidth.value, bandwidth.margin, bandwidth.status) == (
+        "750 Hz or more", "528 Hz", "-222 Hz", "fail")
+    assert goals["spec.overshoot"].margin == "3.30 points"
+    text = (tmp_path / "README.md").read_text()
+    assert "Goals of `signoff run signoff/demo.toml` (2 of 3 met):" in text
+    assert "| Bandwidth at 100 pA | 750 Hz or more | 528 Hz | -222 Hz | fail |" in text
+
+
+def test_readme_block_replaced_and_the_rest_kept(tmp_path):
+    results_project(tmp_path)
+    readme_rows(tmp_path)
+    text = (tmp_path / "README.md").read_text()
+    assert "stale" not in text
+    assert text.startswith("# Demo\n\n## Results\n\nKept as it is.\n\n" + rows.README_START + "\n")
+    assert text.endswith(rows.README_END + "\n\n## Running it\n")
+    assert "From `signoff run signoff/demo.toml`." in text
+
+
+@pytest.mark.parametrize("table", [
+    False,
+    "",
+    "| Row | Limit | Worst |\n|---|---|---|\n| Bandwidth at 100 pA | at least 500 | 527.59 |\n",
+    (CASES / "results_table.md").read_text().replace("| 527.59 | Hz |", "| about 528 | Hz |"),
+    (CASES / "results_table.md").read_text().replace("at least 200", "200 or more"),
+    (CASES / "results_table.md").read_text() + "| Noise at 100 pA | at most 1 | 0.64 | % | ff_hot | 0.31 | 0.64 | met |\n",
+])
+def test_readme_missing_or_garbled_table_fails(tmp_path, table):
+    results_project(tmp_path, table=table)
+    with pytest.raises(DatasheetError):
+        readme_rows(tmp_path)
+    assert "stale" in (tmp_path / "README.md").read_text()
+
+
+@pytest.mark.parametrize("report", [
+    False,
+    "{not json",
+    json.dumps({"checks": {"goals": {"status": "n/a", "notes": ["no [[goal]] has a bound"]}}}),
+    (CASES / "results_report.json").read_text().replace('"spec.range"', '"spec.noise"'),
+    (CASES / "results_report.json").read_text().replace("527.59 (at least 750)", "527.59 at least 750"),
+])
+def test_readme_missing_or_garbled_goals_fail(tmp_path, report):
+    results_project(tmp_path, report=report)
+    with pytest.raises(DatasheetError):
+        readme_rows(tmp_path)
+
+
+def test_readme_needs_no_report_without_goals(tmp_path):
+    config = RESULTS_CONFIG.partition("[[goal]]")[0]
+    results_project(tmp_path, report=False, config=config)
+    section, _ = readme_rows(tmp_path)
+    assert section.goals == []
+    assert "Goals of" not in (tmp_path / "README.md").read_text()
+
+
+def test_rows_runs_as_a_module():
+    # make calls python3 -m datasheet.rows, which must do more than import the module
+    completed = subprocess.run([sys.executable, "-m", "datasheet.rows", "--readme", "no_such_readme.md",
+                                "signoff/no_such_config.toml"], capture_output=True, text=True, cwd=rows.ROOT)
+    assert completed.returncode == 1
+    assert "no_such_config.toml: no such file" in completed.stderr
+
+
+def test_rows_command_writes_the_readme(tmp_path, capsys, monkeypatch):
+    results_project(tmp_path)
+    monkeypatch.setattr(rows, "ROOT", tmp_path)
+    assert rows.main(["--readme", "README.md", "signoff/demo.toml"]) == 0
+    assert "6 rows and 3 goals from 1 runs into README.md" in capsys.readouterr().out
+    (tmp_path / "build/signoff/demo/spec/table.md").unlink()
+    assert rows.main(["--readme", "README.md", "signoff/demo.toml"]) == 1
+    assert "table.md: no such file" in capsys.readouterr().err
 
 
 # curve script inputs
@@ -321,3 +572,65 @@ def test_the_model_benchs_own_figures_and_its_agreement_are_told_apart():
     assert rows.source_text(config, {"figure": "model.bw_100p_hz"}, ["configured"]) == "model, from the extracted layout"
     assert rows.source_text(config, {"figure": "gain.gain_vpd"}, ["configured"]) == "extracted layout"
     assert rows.source_text(config, {"figure": "gain.gain_vpd"}, ["schematic"]) == "schematic"
+
+
+# limits and corners on the plot against light
+
+LIGHT_CONFIG = """\
+[[spec]]
+name = "gain"
+figure = "gain.gain_vpd"
+min = 0.5
+max = 1.5
+unit = "V/dec"
+
+[[spec]]
+name = "bandwidth"
+figure = "bandwidth.bw_hz"
+min = 500
+unit = "Hz"
+
+[[spec]]
+name = "overshoot_100p"
+figure = "overshoot.os_100p_pct"
+max = 25
+unit = "%"
+
+[[spec]]
+name = "noise"
+figure = "noise.contrast_pct"
+max = 1
+unit = "%"
+"""
+
+
+def test_light_limits_come_from_the_rows(tmp_path):
+    (tmp_path / "golar.toml").write_text(LIGHT_CONFIG)
+    limits = curves.light_limits("golar.toml", root=tmp_path)
+    assert limits == [
+        [("gain", 1e-9, 0.5, 1.5, "V/dec")],
+        [("bandwidth", 1e-10, 500, None, "Hz")],
+        [("overshoot_100p", 1e-10, None, 25, "%")],
+        [("noise", 1e-10, None, 1, "%")],
+    ]
+
+
+@pytest.mark.parametrize("config", [
+    LIGHT_CONFIG.replace('name = "noise"', 'name = "noise_tt"'),
+    LIGHT_CONFIG.replace("min = 500\n", ""),
+])
+def test_light_limits_need_every_marked_row(tmp_path, config):
+    (tmp_path / "golar.toml").write_text(config)
+    with pytest.raises(DatasheetError):
+        curves.light_limits("golar.toml", root=tmp_path)
+
+
+def test_the_project_marks_its_own_rows():
+    assert [panel[0][2:4] for panel in curves.light_limits(curves.CONFIG)] == [(0.5, 1.5), (500, None), (None, 25), (None, 1)]
+
+
+def test_corners_differ_in_colour_and_marker():
+    corners = curves.CORNERS + ["ss_cold_cap_low", "sf"]
+    styles = [(curves.colour(corner, corners), curves.marker(corner, corners)) for corner in corners]
+    assert len({colour for colour, _ in styles}) == len(corners)
+    assert len({marker for _, marker in styles}) == len(corners)

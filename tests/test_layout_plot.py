@@ -1,0 +1,62 @@
+"""Layout picture: pins and labels read from the GDS, the scale bar, and a GDS it cannot use."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+PLOT = ROOT / "layout/plot.py"
+PYTHON = os.environ.get("PYTHON_EXE", sys.executable)
+
+
+def write_gds(path, width=130.0, height=90.0, labels=()):
+    """A cell of one met3 box with labels (name, x, y, pin) on met3.label, each pin under a met3.pin square."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("demo_core")
+    top.shapes(layout.layer(70, 20)).insert(db.DBox(0, 0, width, height))
+    for name, x, y, pin in labels:
+        top.shapes(layout.layer(70, 5)).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+        if pin:
+            top.shapes(layout.layer(70, 16)).insert(db.DBox(x - 0.5, y - 0.5, x + 0.5, y + 0.5))
+    layout.write(str(path))
+
+
+def plot(tmp_path, gds):
+    out = tmp_path / "core.png"
+    completed = subprocess.run([PYTHON, str(PLOT), str(gds), str(out)], capture_output=True, text=True, cwd=ROOT)
+    return completed, out
+
+
+def test_pins_labels_and_scale(tmp_path):
+    gds = tmp_path / "core.gds"
+    write_gds(gds, labels=[
+        ("vdd", 0.0, 60.0, True), ("iref", 0.0, 59.0, True), ("out", 130.0, 20.0, True),
+        ("adapt", 60.0, 0.0, True), ("ref", 40.0, 90.0, False), ("vf", 50.0, 45.0, False),
+    ])
+    completed, out = plot(tmp_path, gds)
+    assert completed.returncode == 0, completed.stderr
+    assert "pins adapt iref out ref vdd, labels vf, scale bar 20 um" in completed.stdout
+    assert out.read_bytes().startswith(b"\x89PNG")
+
+
+def test_scale_bar_follows_the_width(tmp_path):
+    gds = tmp_path / "small.gds"
+    write_gds(gds, width=9.0, height=5.0, labels=[("vss", 0.0, 2.0, True)])
+    completed, _ = plot(tmp_path, gds)
+    assert completed.returncode == 0, completed.stderr
+    assert "scale bar 2 um" in completed.stdout
+
+
+@pytest.mark.parametrize("case", ["no labels", "missing"])
+def test_a_gds_without_labels_or_no_gds_fails(tmp_path, case):
+    gds = tmp_path / "core.gds"
+    if case == "no labels":
+        write_gds(gds)
+    completed, out = plot(tmp_path, gds)
+    assert completed.returncode != 0
+    assert not out.exists()
