@@ -260,6 +260,8 @@ def source_text(config, spec, netlists):
     bench = config.benches.get(spec["figure"].split(".")[0])
     if bench is None:
         return "no bench"
+    if "command" in bench and "no_corners" in bench:
+        return "drawn layout, geometry"
     if "command" in bench:
         # the model bench prints the model's own figures and, as *_error_*, its distance from the transistors
         if "_error_" in spec["figure"]:

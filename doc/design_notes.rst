@@ -85,4 +85,309 @@ gmf and gs first came from a quadratic over the whole DC sweep, ±5 mV around th
 Why the model's fault moves bandwidth and not the dim-light overshoot
 ----------------------------------------------------------------------
 
-The model at 20 pA shows how little the damping there depends on the amplifier. Halving or doubling gm, or Co, or C1, moves Q at 20 pA by under 10 %, because the source conductance term and the phase-lead term of omega0/Q trade against each other. Only Clead and the photodiode node's capacitance move it much (Clead left out gives Q of 2 and 40 to 50 % overshoot, and Cp 1.5 times larger gives 24 %). A slip in the amplifier bias therefore shows first in the bandwidth at 100 pA, and the planted fault amplifier_bias_half is held to the model's bandwidth row.
+The model at 20 pA shows how little the damping there depends on the amplifier. Halving or doubling gm, or Co, or C1, moves Q at 20 pA by under 10 %, because the source conductance term and the phase-lead term of omega0/Q trade against each other. Only Clead and the photodiode node's capacitance move it much (Clead left out gives Q of 2 and 40 to 50 % overshoot, and Cp 1.5 times larger gives 24 %). A slip in the amplifier bias therefore shows first in the bandwidth at 100 pA, and the planted bias fault is held to the model's bandwidth row.
+
+Receptor margin retune
+----------------------
+
+The bandwidth at 100 pA had 5.5 % margin on the extracted core (528 Hz at ss_hot), and 7 of 30 mismatch samples at ss_hot fell under 500 Hz. At 70 C the dark current overdamps the loop and the bandwidth is the amplifier pole, so it follows Ib one for one. At 0 C the loop is underdamped, and more bias alone would buy the hot corners at the price of overshoot when cold. The phase-lead term gm Clead/(A' Co Cp) grows with the bias too, so a larger Clead keeps Q at 100 pA near 0.9 at every corner. The retune took two attempts, each recorded below, and ended with these sizes (the adapt inverter's pull-up came from the note after them):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Was
+     - Now
+     - Why
+   * - XMamp (golar_bias)
+     - nfet 4/4, 4 nA
+     - nfet 8/4, 8 nA
+     - bandwidth margin, and more area against mismatch
+   * - XMref, XMload (golar_amplifier)
+     - pfet 1/8
+     - pfet 2/8
+     - same current density at 8 nA
+   * - XMcas (golar_amplifier)
+     - nfet 1/1
+     - nfet 2/1
+     - holds mid near 100 mV
+   * - XMin (golar_amplifier)
+     - nfet 5/2
+     - nfet 10/2
+     - holds pd, and with it vf and the element's upward drive, where they were
+   * - Clead (golar_feedback)
+     - one 10 um unit
+     - two 8.66 um units
+     - phase lead that grows with the bias, point-symmetric about C2
+   * - C1 (golar_divider)
+     - 14 units
+     - 12 units
+     - holds A' near 15 with the larger Clead and the met5 plane on vf
+   * - XMadapt_p (golar_core)
+     - (new)
+     - pfet 0.42/10
+     - slow turn-off of the adapt switch
+
+Every device of the amplifier's current path scales with the bias, so each runs at the current density it had at 4 nA. The follower sinks and the cascode follower's sink still mirror the unchanged 5 nA reference. On the extracted core the result is 825 Hz worst at 100 pA (ss_cold), 803 to 1040 Hz over the mismatch runs at tt, ss_hot and ss_cold, 16.5 % worst overshoot (ff_cold, -20 % step, mismatch) and 0.78 % contrast noise at ff_hot (``signoff run signoff/golar.toml``). Every goal is met.
+
+Attempt 1: 10 nA and two full Clead units
+-----------------------------------------
+
+We took the model's parameters from the extracted core of the last signed-off layout at each corner (``signoff sim signoff/golar.toml model --corner C --samples 0``), scaled gm, go and the amplifier's noise current with the bias ratio r, doubled Clead and took two units off C1. The table gives the model's figures at 100 pA (bandwidth, overshoot on +20 % and -20 % steps, contrast noise) and its overshoot at 20 pA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - r
+     - Corner
+     - Bandwidth (Hz)
+     - Overshoot 100 pA up/down (%)
+     - Overshoot 20 pA up/down (%)
+     - Noise (%)
+   * - 2.0
+     - tt, ss_cold, ss_hot, ff_cold, ff_hot
+     - 764, 739, 937, 941, 1214
+     - 9.3/9.2, 8.2/8.2, 5.2/6.2, 10.9/10.8, 8.2/9.3
+     - 1.2/0.0, 0.8/0.0, 7.1/7.3, 1.6/0.1, 10.2/10.4
+     - 0.35, 0.34, 0.66, 0.38, 0.75
+   * - 2.5
+     - tt, ss_cold, ss_hot, ff_cold, ff_hot
+     - 842, 815, 1081, 1037, 1389
+     - 8.9/8.2, 7.9/7.2, 6.4/7.2, 10.5/9.6, 9.4/10.3
+     - 0.3/0.0, 0.1/0.0, 7.8/7.9, 0.5/0.0, 10.7/10.9
+     - 0.36, 0.35, 0.69, 0.40, 0.79
+   * - 3.0
+     - tt, ss_cold, ss_hot, ff_cold, ff_hot
+     - 906, 877, 1205, 1116, 1539
+     - 8.3/7.1, 7.4/6.2, 7.2/7.8, 9.8/8.4, 10.1/10.8
+     - 0.0/0.0, 0.0/0.0, 8.0/8.1, 0.1/0.0, 10.9/11.0
+     - 0.37, 0.36, 0.72, 0.41, 0.83
+
+r = 2 leaves ss_cold at 739 Hz, under the 750 Hz goal, and at 720 Hz once 50 fF of the met5 plane is put on vf and vo and 60 fF of the wider input gate on pd. r = 3 gains 60 Hz at ss_cold but moves the noise at ff_hot toward 0.9 %, and the schematic shows that the amplifier's noise grows faster than r (below). We took r = 2.5 first, a 2:1 mirror from the 5 nA reference. With the same plane and gate estimates it still gives 796 Hz at ss_cold and 0.78 % noise at ff_hot.
+
+Every figure below is from ``signoff sim signoff/golar.toml BENCH --corner C --schematic`` (one sample, or 30 where stated). The schematic has no wiring capacitance, and the extracted core had about 186 fF more on vf and 143 fF more on vo, so these figures are faster than the drawn core will be. The old sizes on the same schematic gave 579 to 812 Hz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Bandwidth at 100 pA (Hz)
+     - 928
+     - 910
+     - 1206
+     - 1143
+     - 1520
+   * - Overshoot 100 pA, +20 % / -20 % (%)
+     - 10.7 / 9.5
+     - 9.3 / 8.1
+     - 8.2 / 9.2
+     - 12.6 / 11.3
+     - 11.6 / 12.9
+   * - Overshoot 20 nA, +20 % / -20 % (%)
+     - 0 / 0
+     - 0 / 0
+     - 0 / 3.7
+     - 0 / 0
+     - 0 / 6.1
+   * - Contrast noise at 100 pA (%)
+     - 0.39
+     - 0.38
+     - 0.76
+     - 0.44
+     - 0.87
+   * - Gain at 1 nA (V/dec)
+     - 1.02 to 1.03
+     - 0.93
+     - 0.96 to 0.99
+     - 0.93 to 0.94
+     - 0.96 to 0.99
+   * - Function gain (V/dec)
+     - 0.77 to 1.03
+     - 0.70 to 0.89
+     - 0.76 to 1.14
+     - 0.70 to 0.94
+     - 0.68 to 1.14
+   * - Output range margin (mV)
+     - 301
+     - 366
+     - 298
+     - 345
+     - 278
+   * - Phase margin, least (deg)
+     - 60.9
+     - 62.9
+     - 62.1
+     - 58.4
+     - 57.5
+   * - Start-up (ms)
+     - 0.5 to 2.0
+     - fails at 20 pA
+     - 0.5 to 1.2
+     - 0.5 to 1.6
+     - 0.5 to 1.0
+   * - out - ref after adapt (mV)
+     - 0.46
+     - 0.37
+     - 0.34
+     - 0.62
+     - 0.57
+   * - Model bandwidth, 100 pA (Hz)
+     - 932
+     - 913
+     - 1211
+     - 1149
+     - 1531
+   * - Model against the channel's .ac (%)
+     - 0.6
+     - 0.4
+     - 0.7
+     - 0.5
+     - 0.9
+   * - Model overshoot 20 pA, up / down (%)
+     - 0.5 / 0
+     - 0.1 / 0
+     - 9.4 / 9.5
+     - 0.9 / 0
+     - 12.8 / 12.9
+
+The supply current at tt with the bench bias is 57.4 nA (44.0 nA before).
+
+Over 30 mismatch samples the bandwidth at 100 pA is 1164 to 1257 Hz at ss_hot (sigma 22.5 Hz), 885 to 943 Hz at ss_cold and 904 to 959 Hz at tt. The old sizes gave 515 to 642 Hz at ss_hot on the same schematic (sigma 33.6 Hz). Part of the gain is the larger mirror devices, and part is that ss_hot is no longer purely amplifier-limited, so its bandwidth follows Ib less than one for one. The overshoot over 30 samples is 12.3 to 12.8 % (+20 %) and 10.8 to 11.8 % (-20 %) at ff_cold, and 10.5 to 10.9 % and 9.0 to 9.9 % at tt.
+
+The input device's drain fell to 70 mV
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With only the bias, the input and the loads scaled, mid (the node between the input device and the cascode) came down from about 100 mV to 66 to 76 mV at the cold corners and tt. The cascode then ran at 2.5 times its old current density and its source fell by about UT ln 2.5 / kappa. Less than three UT of drain voltage leaves the input device near the edge of saturation, where its gm falls and its output conductance rises. The cascode went from 1/1 to 2.5/1, which put mid back at 89 to 122 mV.
+
+The model bench failed on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the schematic the model bench stopped with ``Y(pd, vo) is not g + j omega C over the band: misses by 7.3%``. Without wiring, pd couples to vo by only 0.07 fF, and the path through the cascode's source adds a real part that rises as f^2 (0.34 pS at 10 kHz). That is 7 % of the element, but a few parts per million of pd's own admittance, so it changes nothing the model solves for. The fit now keeps an off-diagonal element whose misfit is below 0.1 % of its node's own admittance. An element with a pole of its own, such as a gm that rolls off at 300 Hz, still fails, and ``tests/test_model_extract.py`` checks both cases and a missing node admittance.
+
+The amplifier's noise grows faster than its bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The schematic's model gave 0.88 % contrast noise at ff_hot, where the scaled extracted parameters had predicted 0.79 %. Part of the difference is the missing wiring (the schematic's vo load is 11 % lighter), and part is the amplifier's noise current at vo, 1.3 times the linear scaling. The .noise contributions at vo with all three loop nodes held show why. The 5 nA mirror reference gives 43 % of the amplifier's noise power, XMamp and the input device 22 % each, and the pfet pair 13 %. The reference's noise reaches Ib through the 2:1 mirror, so its share grows as r squared. The noise bench reads 0.873 % at ff_hot, under the 0.9 % goal. If the drawn core does not take that back with its wiring capacitance, a capacitor on the mirror's gate line to filter the reference is the next step.
+
+Start-up lands out below its window at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The start-up bench at ss_cold and 20 pA ends with out at 0.14 V, rising by about 1 mV per millisecond, so the row gives no value. During the supply ramp vo sits at the rail and charges vf through the element. When pd reaches its level, vf stands about 100 mV above its final value, and vo can remove only 1.3 V / A' of that through C2 before it reaches its lower limit. The rest leaves through the element's vf junction until vf - vo is about 0.3 V, where the junction is too slow at 0 C. vo then sits 0.3 V below vf.
+
+The second Clead unit causes this, not the bias. With two units, every bias ratio from 1.5 to 3.5 ends with out between 0.14 and 0.20 V, and the old 4 nA gives 0.27 V, just inside the window. With one Clead unit and 10 nA out ends at 0.57 V (C1 at 13 units) or 0.51 V (C1 at 12 units). One Clead unit is not an option, because the model on the scaled extracted parameters then gives 21.5 % overshoot on the -20 % step at ff_cold.
+
+The adapt switch would hide this, because a 5 ms adapt pulse at 30 ms puts out at 0.365 V at 20 pA and 0.554 V at 20 nA at ss_cold. The receptor must start on its own with adapt low, though, so the fix has to be in the loop.
+
+Attempt 2: smaller Clead units and 8 nA
+---------------------------------------
+
+The end state after power-up moves smoothly with Clead and the bias. We ran the start-up deck at ss_cold and 20 pA with Clead as two units of side 10, 8.66 and 7.07 um and with the amplifier bias device at 7, 8, 10 and 12 um (7 to 12 nA, the amplifier scaled with it), and read vo - vf 50 ms after the ramp:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clead units
+     - 7 nA
+     - 8 nA
+     - 10 nA
+     - 12 nA
+   * - two of 10 um
+     - -237 mV
+     - -258 mV
+     - -274 mV
+     - -277 mV
+   * - two of 8.66 um
+     - -64 mV
+     - -102 mV
+     - -166 mV
+     - -214 mV
+   * - two of 7.07 um
+     - +267 mV
+     - +228 mV
+     - +155 mV
+     - +92 mV
+
+out leaves the window below about -170 mV. Two 8.66 um units (about 1.5 units of the field) with 8 nA end at -102 mV, so out sits at 0.28 V, 80 mV inside the window, and at 0.45 V or more at the cold crossings (1.98 V, capacitors low). Two 8 um units would start with more room but overshoot 20.0 % on the -20 % step at ff_cold on the schematic, against the 20 % goal. With two 8.66 um units and 8 nA the schematic gives 922 to 1434 Hz at 100 pA over the five corners, 16.6 % and 17.3 % overshoot at ff_cold and 0.85 % contrast noise at ff_hot (``signoff sim signoff/golar.toml BENCH --corner C --schematic --samples 0``). The amplifier keeps the current density of the first attempt: input 10/2, cascode 2/1, load pair 2/8, bias device 8/4 from the 5/4 reference.
+
+The two smaller units sit in the two slots beside C2, so Clead stays point-symmetric about the centre of the field.
+
+The start-up row read the hot corners as a unit error
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss_hot and ff_hot the start-up bench now prints about 1.2 ms and 1.0 ms. signoff took a value that far below the 50 ms limit for a figure printed in the wrong unit and did not judge it. The figures are in milliseconds, so the start-up bench lists ``ready_ms`` under ``as_printed``.
+
+A half-width bias slip stays above 500 Hz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the larger bias the loop has so much bandwidth that the planted fault of the first build, the bias device at half its width, left the model at 513 Hz or more on the extracted core, and signoff's fault check found no row that failed. The planted fault is now amplifier_bias_quarter, the bias device drawn 2 um wide instead of 8 um (the load pair's width), which gives the model 232 to 407 Hz at the five corners.
+
+The adapt switch left 5 mV at ff_hot
+------------------------------------
+
+On the extracted core the adapt row read 4.92 mV at ff_hot and 20 nA against its 5 mV limit, where the schematic gave 0.6 mV. After the switch opens, vo falls 5.7 mV below vf over about 0.3 ms, the time of the loop's amplifier-limited pole at 20 nA, so about 1.1 fC has landed on vf. Wiring does not carry it: taking out each extracted coupling to adapt_b, and swapping the switch's drain and source, changed it by less than 0.5 mV. The speed of the turn-off does. The inverter's 1 um pull-up drives adapt_b up in well under a nanosecond, which opens the switch before vo and vf have shared its channel charge. A 10 um pull-up cut the residue to 1.1 mV in the same run. XMadapt_p is now 0.42/10 in both views, and the adapt row reads 2.35 mV worst (tt, 20 pA) at the five corners and 2.44 mV at the ten crossings (``make crossings``).
+
+Drawing the core under a light shield
+-------------------------------------
+
+The drawn core is 138.8 x 98.8 um inside its prBoundary. The MIM field fills the east, and the transistors sit west of it in three rows (mirror, amplifier and followers, load pair) with the feedback transistor, the element and its adapt switch beside the field's vf and pd lines. A vss plane on met5 covers the whole boundary, and vf stays on met4 and below. The photodiode faces the north edge, where pd and pd_amp leave side by side next to the field's north-west corner.
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - Edge
+     - Pins
+   * - North
+     - pd (met3), pd_amp (met4), vdd strap on met4 along the west part of the edge
+   * - West
+     - ibias and iref (met3) beside the mirror row, adapt (met3) at the inverter
+   * - South
+     - out and ref (met4) at the south-west corner, vss strap on met4 along the rest of the edge
+
+Each entry below is a failure met while drawing the core, with its cause and its fix.
+
+Via4 to the plane did not connect
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first LVS run reported the amplifier input and the adapt inverter's nfet as reaching ground only through the substrate. Both rows reach vss through via stacks up to the met5 plane, and the GDS held no via4 at all. There were two causes. Painting met5 over a via4 in Magic replaces the cut, so the plane is now painted before any via. And Magic draws the via4 cut 0.19 um inside the contact area, so a 0.8 um square gives no cut. The via4 area is now 1.18 um with 1.6 um pads.
+
+No met5 left for vf in the field
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the plane on met5, vf's top plates can only be joined on met4 or met3. A met4 wire across a column meets the bottom-plate strips that the kit unit brings up on its east side. We run one met4 bar for vf across the row gap north of C2 and break the vss strip chains where it crosses. Each half of a broken chain still reaches the north or south ring row, which are joined on met3. The two vo lines are joined by a met3 line just outside the east ring instead of met5. That line must stay 0.4 um from the ring's wide bottom plates (met3.3d), not 0.3 um.
+
+pd has to go round C2's vo line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+C2's bottom plate (vo) leaves the centre down the column gap east of it to the south vo line. The east Clead unit lies beyond that line, so its pd connection goes north of C2 instead. Both Clead plates join one met3 pd line on the north side of a 5.6 um row gap, with the vf bar in the same gap 0.4 um to the south of it. The 4.4 um column gaps keep the vo line 2.7 um from the east Clead plate. The Clead units are 8.66 um and sit centred in their slots, so their pair keeps its centroid on C2.
+
+The extracted core has 1.7 fF from vo to vf outside C2 (11.2 fF as extracted, less the 9.5 fF that Magic counts between a unit's own plates) and 0.56 fF from vo to pd.
+
+The plane adds about 135 fF to vf
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Drawn with the plane cut back to the transistor side, the extracted vf to vss capacitance falls from 277 fF to 142 fF. So the plane over the MIM field adds about 135 fF to vf and 63 fF to vo. Of the 277 fF, 114 fF is Magic's count between the twelve C1 units' own plates, and the rest is real. The plane's share raises A' by about 4 %, which the gain row on the extracted core covers.
+
+Switch gate contact too close to the element gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The element and the adapt switch are generated without guard rings and flattened, with the switch's drain contacts placed on the element's, so that the two diffusions merge into one vf diffusion. The switch's gate contact pad then came 0.20 um from the corner of the element's gate poly, under the 0.21 um spacing (poly.2). Its west edge is trimmed by 0.02 um in the script, which leaves 0.06 um of poly round the contact.
+
+Smaller drawing rules met on the way
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic's full rules flagged four more things, each fixed in the script:
+
+- The two load pfets' wells were 1.2 um apart (nwell.2a), so the pair is now 2 um apart.
+- Terminals 0.36 um and 0.62 um apart on one bus each had their own via2, too close for the cuts and their met2 pads (via2.2, met2.2). Terminals closer than 0.8 um now share one via2.
+- The element's well tap needs local interconnect 0.08 um past its contact on two sides (li.5).
+- A vss line from the field's ring passed 1.3 um from a ring unit's capm (capm.11, 1.34 um).
+
+Half the amplifier bias moved the field onto the strap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The buses over the mirror row start above its tallest device, and the field is placed so that its south vo line is level with the highest bus. With the planted fault that halves the amplifier's bias device, the mirror row lost 4 um and the field came down onto the south vss strap. The buses now start at least 6.6 um up.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who saw only the specification and the plan. They worked concrete cases through it by hand and reported the faults they could show. A second reading of the plan added one case, and a change to the plan made during the first transistor build (the phase-lead capacitor) was reviewed the same way, as was the plan for drawing, extracting and modelling the core (L1 to L4). This table keeps the findings, what was done about each, and the run or test that covers it. Runs named here are ``signoff run signoff/golar.toml`` on the extracted core at the five corners unless the entry says otherwise.
+The plan was reviewed before design work by reviewers who had no part in it and who saw only the specification and the plan. They worked concrete cases through it by hand and reported the faults they could show. A second reading of the plan added one case, and a change to the plan made during the first transistor build (the phase-lead capacitor) was reviewed the same way, as was the plan for drawing, extracting and modelling the core (L1 to L4). The drawn core was later reviewed at a layout review (LR1 to LR3), and the plans for the receptor's margin and the change detector by one more reviewer by hand calculation (M1, D4, S1, D7), with a 30-sample mismatch run at ss_hot and transient runs of one to two seconds after power-up as evidence. This table keeps the findings, what was done about each, and the run or test that covers it. Runs named here are ``signoff run signoff/golar.toml`` on the extracted core at the five corners unless the entry says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -73,8 +73,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Stability bench on the extracted core (50.3 deg worst, ff_cold at 20 pA). On the schematic the new cut read within 0.25 deg of the old probe in the amplifier output. ``tests/test_benches.py`` fails if a bench defines the core or a block of it.
    * - L2. A fault planted in the schematic alone tests nothing once the benches simulate the extracted layout.
      - Serious
-     - lead_cap_to_ground is planted in spice/golar_feedback.spice and in the MIM field's slot map alike, and its build step draws the core again. The model's fault, amplifier_bias_half, is planted the same way in spice/golar_bias.spice and the Magic script. The layout has its own fault, cascode_gate_on_mirror_bus, planted in the Magic script alone.
-     - Faults of both configurations. lead_cap_to_ground makes the function row read 23 V/dec at tt on the extracted core, and LVS of the patched views still matched in one run outside CI. amplifier_bias_half takes the model's bandwidth at 100 pA to 217 Hz at ss_hot, and LVS of its patched views also matched in one run outside CI. cascode_gate_on_mirror_bus fails LVS.
+     - lead_cap_to_ground is planted in spice/golar_feedback.spice and in the MIM field's slot map alike, and its build step draws the core again. The model's fault, now amplifier_bias_quarter, is planted the same way in spice/golar_bias.spice and the Magic script. The layout has its own fault, cascode_gate_on_mirror_bus, planted in the Magic script alone.
+     - Faults of both configurations. lead_cap_to_ground makes the function row read 23 V/dec at tt on the extracted core, and LVS of the patched views still matched in one run outside CI. amplifier_bias_quarter takes the model's bandwidth at 100 pA to 232 Hz at ss_hot (407 Hz at best, ff_cold), and DRC and LVS of its patched views also passed in one run outside CI. cascode_gate_on_mirror_bus fails LVS.
    * - L3. Block runs of the schematic cannot see the layout capacitance that the model row exists to catch, and the amplifier alone has no Cload.
      - Moderate
      - The model takes every parameter from runs of the flat extracted core. vf and vo are labelled in the top cell so that its probes reach them, also under a layout fault.
@@ -83,3 +83,31 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Minor
      - Clead sits west of C2 with a dummy in its mirror slot east of C2. The kit's MIM mismatch makes the offset negligible.
      - The slot map in layout/golar_core.tcl and LVS of signoff/golar_core.toml. The gain over 30 mismatch samples spreads 1.038 to 1.067 V/dec.
+   * - M1. Bandwidth at 100 pA fails across mismatch at ss_hot: 30 samples on the extracted core gave 459 to 574 Hz, 7 under 500 Hz. Hot, the dark current overdamps the loop, so the bandwidth is the amplifier pole and follows the mirror's mismatch of the 4 nA bias.
+     - Serious
+     - The retune of the design notes: 8 nA from a larger mirror device, Clead of two 8.66 um units, C1 of 12 units. Project rows on bandwidth over 30 mismatch samples at ss_hot and ss_cold, beside tt, and a goal of 600 Hz on each.
+     - bandwidth_mismatch_ss_hot 961 to 1040 Hz, bandwidth_mismatch_ss_cold 803 to 860 Hz, bandwidth_mismatch 807 to 860 Hz. The bandwidth row is 825 Hz worst (ss_cold) against its 750 Hz goal, and 819 Hz at the sf crossing (``make crossings``).
+   * - LR1. Nothing shields the core from light. No metal covered the transistors, and the element's vo well and vf junction were open, so light above a few nA would add fA to pA to the junction current that sets the adaptation.
+     - Serious
+     - A vss plane on met5 over the whole core, transistors and MIM field alike, as in the thesis's own receptor (chapter 2, figure 2.16).
+     - The shield bench of signoff/golar_core.toml (layout/shield.py, KLayout) prints the device area not under the vss plane, held to 0 um2 by the row light_shield. ``tests/test_layout.py`` draws the planted case tests/cases/layout_plane_hole.patch and must find the hole.
+   * - LR2. vf lay open on the top metals. Its top plates and two met5 bars had nothing above them, and a met5 line across a row of C1 units would add about 8 fF and couple its edges into vo.
+     - Serious
+     - vf on met4 and below, joined by one met4 bar north of C2, with the plane over it. The vo lines are joined on met3 outside the ring. C1 came down to 12 units with the plane's 135 fF on vf counted.
+     - The row met5_vss_only (no met5 off the vss plane) and the gain row on the extracted core, which counts the plane in A' (0.94 to 1.04 V/dec). The extracted vo to vf coupling outside C2 is 1.7 fF.
+   * - LR3. The core could not be placed as IP. It had no prBoundary, four ports were labels inside the cell, and only vdd and iref reached the edge.
+     - Serious
+     - A prBoundary (235/4) on the outline and a pin shape at the boundary for every port: pd and pd_amp side by side on the north edge that faces the photodiode, out and ref together in the south-west corner, iref, ibias and adapt on the west edge, vdd and vss as straps on met4.
+     - LVS of signoff/golar_core.toml on the nine ports, and the row pins_on_boundary of the shield bench. ``tests/test_layout.py`` draws tests/cases/layout_pin_inside.patch, in which adapt's pin stops short of the edge, and must name it.
+   * - D4. The fastest retune fails noise at ff_hot. Four times the bias with three Cload units speeds the hot corners most, and contrast noise reaches 0.95 to 1.2 %.
+     - Serious
+     - Noise is budgeted at each corner's own Q and f0, with a goal of 0.9 %. The bias went up 2 times, not 4, and Cload stays at six units.
+     - The noise row and its goal at every corner: 0.78 % worst (ff_hot). The model's contrast noise is within 0.4 % of the extracted core's from 20 pA to 20 nA (``make model-sweep``).
+   * - S1. After power-up the receptor stays unadapted for seconds to minutes. One second after a supply ramp vo - vf was still up to +356 mV at ss_cold, because the element carries vo above vf only through its channel, whose gate drive is vo - vf itself.
+     - Serious
+     - An adapt input on the core. While it is high, a pfet in the element's own well shorts vo to vf. It shares the element's vf diffusion, so at rest it adds no junction and no leakage to vf. A microcontroller raises adapt once the receptor has started and to re-arm after an event.
+     - The adapt bench: after a 100 us supply ramp, adapt held high from 30 ms to 35 ms, out - ref 1 ms after adapt falls is 2.35 mV worst (tt, 20 pA) against the 5 mV row at every corner, and 2.44 mV worst at the ten crossings. The extracted netlist shows the element and the switch sharing one vf diffusion. The detector's start-up and re-arm benches come with the detector.
+   * - D7. A 1 ms adapt pulse leaves about 20 mV at dim light. Closing the switch merges vo with vf, and the loop then settles with about VT Clead/(kappa I), 0.65 ms at 20 pA, so vf is still 2 mV off when the switch opens and the divider turns that into 19 to 25 mV of out - ref.
+     - Serious
+     - adapt is held 5 ms and raised 30 ms after power-up. The switch's inverter has a 10 um pull-up, because a fast turn-off left 5 mV at ff_hot and 20 nA (design notes).
+     - The adapt row at 20 pA and 20 nA at every corner, read 1 ms after adapt falls (2.35 mV worst).

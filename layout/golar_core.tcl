@@ -19,7 +19,7 @@ set sizes {
     XMfb {nfet 8 1}
     XMel {pfet 0.42 2}
     XMadapt {pfet 0.42 0.15}
-    XMadapt_p {pfet 0.42 1}
+    XMadapt_p {pfet 0.42 10}
     XMadapt_n {nfet 0.42 1}
 }
 

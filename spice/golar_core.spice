@@ -10,8 +10,11 @@ Xfollower vdd vo out ibias vss golar_follower
 * reference follower, equal to the output follower, copies vf for the change detector
 Xreference vdd vf ref ibias vss golar_follower
 
-* adapt inverter, long channels to keep its leakage off the supply row
-XMadapt_p adapt_b adapt vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Adapt inverter. The pull-up is 10 um long so that adapt_b rises over a few ns: a fast
+* edge opens the switch before vo and vf have shared its channel charge, which left
+* 5 mV of out - ref at ff_hot and 20 nA against 1 mV with this device.
+XMadapt_p adapt_b adapt vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pull-down long to keep its leakage off the supply row
 XMadapt_n adapt_b adapt vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * vo load, six units, sets the loop damping with the amplifier bias

@@ -634,3 +634,11 @@ def test_corners_differ_in_colour_and_marker():
     styles = [(curves.colour(corner, corners), curves.marker(corner, corners)) for corner in corners]
     assert len({colour for colour, _ in styles}) == len(corners)
     assert len({marker for _, marker in styles}) == len(corners)
+
+
+def test_a_geometry_check_is_not_called_a_model():
+    config = SimpleNamespace(has_layout=True, benches={
+        "shield": {"command": "python3 layout/shield.py", "no_corners": "geometry"},
+        "model": {"command": "python3 -m model.bench"}})
+    assert rows.source_text(config, {"figure": "shield.uncovered_um2"}, ["configured"]) == "drawn layout, geometry"
+    assert rows.source_text(config, {"figure": "model.bw_100p_hz"}, ["configured"]) == "model, from the extracted layout"
