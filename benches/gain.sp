@@ -1,9 +1,13 @@
 * GOLAR gain: +10 % and -10 % light steps at 1 nA, before adaptation
-.include spice/golar_core.spice
+.include spice/golar_channel.spice
 .include benches/photodiode.spice
 
 * The simulator's default gmin would set the adaptation time constant, so it is lowered.
 .option gmin=1e-15
+
+* The detector's latch nodes hold about 1 fC, under the default chgtol of 10 fC, so the step
+* control would ignore them and could leave a latch at its balance point after power-up.
+.option chgtol=1e-17
 
 Vdd vdd 0 {vdd}
 Vlight light 0 dc 1
@@ -11,8 +15,10 @@ Xpd pd 0 light golar_photodiode
 Iref vdd iref 5n
 Rref iref 0 10G
 Cref iref 0 0.1p
-Xdut vdd 0 iref pd pd out ref ibias 0 golar_core
+Xdut vdd 0 iref pd pd 0 out on off golar_channel
 Cout out 0 0.5p
+Con on 0 1p
+Coff off 0 1p
 
 .control
 set num_threads=1

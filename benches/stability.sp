@@ -1,7 +1,11 @@
 * GOLAR stability: receptor loop gain by Tian's method at four light levels
-.include spice/golar_core.spice
+.include spice/golar_channel.spice
 .include benches/photodiode.spice
 .option gmin=1e-15
+
+* The detector's latch nodes hold about 1 fC, under the default chgtol of 10 fC, so the step
+* control would ignore them and could leave a latch at its balance point after power-up.
+.option chgtol=1e-17
 
 Vdd vdd 0 {vdd}
 Vlight light 0 dc 0.02
@@ -9,8 +13,10 @@ Xpd pd 0 light golar_photodiode
 Iref vdd iref 5n
 Rref iref 0 10G
 Cref iref 0 0.1p
-Xdut vdd 0 iref pd pd_amp out ref ibias 0 golar_core
+Xdut vdd 0 iref pd pd_amp 0 out on off golar_channel
 Cout out 0 0.5p
+Con on 0 1p
+Coff off 0 1p
 
 * Tian probe at the core's loop cut. The feedback source and Clead drive pd (the
 * return side, with the photodiode), and pd_amp carries the signal on to the amplifier.

@@ -1,7 +1,11 @@
 * GOLAR startup: supply ramp from all nodes at zero, at 20 pA and 20 nA
-.include spice/golar_core.spice
+.include spice/golar_channel.spice
 .include benches/photodiode.spice
 .option gmin=1e-15
+
+* The detector's latch nodes hold about 1 fC, under the default chgtol of 10 fC, so the step
+* control would ignore them and could leave a latch at its balance point after power-up.
+.option chgtol=1e-17
 
 Vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd})
 Vlight light 0 dc 0.02
@@ -9,8 +13,10 @@ Xpd pd 0 light golar_photodiode
 Iref vdd iref dc 5n pwl(0 0 100u 5n)
 Rref iref 0 10G
 Cref iref 0 0.1p
-Xdut vdd 0 iref pd pd out ref ibias 0 golar_core
+Xdut vdd 0 iref pd pd 0 out on off golar_channel
 Cout out 0 0.5p
+Con on 0 1p
+Coff off 0 1p
 
 .control
 set num_threads=1

@@ -24,7 +24,8 @@ README_END = "<!-- end of crossings -->"
 
 # signoff sim prints one line a row: "row NAME, STATUS: DETAIL"
 ROW_LINE = re.compile(r"^row (\S+), ([a-z ]+): (.*)$")
-STATUSES = {"met": "pass", "missed": "miss"}
+# signoff adds "on the schematic" when any cell of the run is a schematic
+STATUSES = {"met": "pass", "missed": "miss", "met on the schematic": "pass", "missed on the schematic": "miss"}
 
 # the detail starts with the row's figure: "276.505 mV (at least 200) at sf; 2 values from ..."
 FIGURE = re.compile(r"^(\S+)(?: ([^\s(]+))? \(")
@@ -224,6 +225,16 @@ def comparison_lines(comparison):
     return lines
 
 
+def simulated_text(netlists):
+    """What the runs simulated, from the first line of each netlist signoff built, drawn cells first."""
+    labels = set()
+    for netlist in netlists:
+        title = Path(netlist).read_text().partition("\n")[0].lstrip("* ").strip()
+        schematic = Path(netlist).name.endswith(".schematic.spice")
+        labels.add((schematic, f"{title} as schematic" if schematic and "schematic" not in title else title))
+    return "; ".join(label for _, label in sorted(labels))
+
+
 def summary_line(config_path, results, simulated):
     runs = len({(result.bench, result.crossing) for result in results})
     misses = sum(result.status == "miss" for result in results)
@@ -327,12 +338,8 @@ def main(argv=None):
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
         results = [result for run_results in pool.map(work, jobs) for result in run_results]
 
-    # the first line of each netlist signoff built says what it is (schematic or extracted)
-    simulated = "; ".join(sorted({
-        netlist.read_text().partition("\n")[0].lstrip("* ").strip()
-        for bench, crossing in jobs
-        for netlist in (out / crossing / bench / "netlists").glob("*.spice")
-    }))
+    simulated = simulated_text(netlist for bench, crossing in jobs
+                               for netlist in (out / crossing / bench / "netlists").glob("*.spice"))
     try:
         comparison, problem = compare(results, args.config, args.ci_table), ""
     except CrossingError as error:

@@ -89,6 +89,7 @@ class Config:
     benches: dict
     has_layout: bool
     goals: list = field(default_factory=list)
+    schematic_cells: list = field(default_factory=list)
 
 
 @dataclass
@@ -138,10 +139,10 @@ def read_config(path, root=None):
     rows = {}
     benches = {}
     goals = []
-    layout = False
+    drawn = set()
+    schematic = set()
 
     def gather(relative):
-        nonlocal layout
         file = root / relative
         try:
             data = tomllib.loads(file.read_text())
@@ -160,13 +161,15 @@ def read_config(path, root=None):
         for bench in data.get("bench", []):
             benches[bench["name"]] = bench
         goals.extend(data.get("goal", []))
-        if data.get("library", {}).get("layout"):
-            layout = True
+        library = data.get("library", {})
+        (drawn if library.get("layout") else schematic).update(library.get("cells", []))
+        for cell in data.get("cell", []):
+            (drawn if cell.get("layout") else schematic).add(cell["name"])
         return data
 
     top = gather(path)
     name = top.get("name", Path(path).stem)
-    return Config(str(path), name, rows, benches, layout, goals)
+    return Config(str(path), name, rows, benches, bool(drawn), goals, sorted(schematic - drawn))
 
 
 # signoff's files
@@ -256,7 +259,15 @@ def typical_text(values):
 
 
 def source_text(config, spec, netlists):
-    base = "extracted layout" if config.has_layout and "schematic" not in netlists else "schematic"
+    # signoff marks a run schematic when any of its cells is; a drawn cell beside them is still extracted
+    if not config.has_layout:
+        base = "schematic"
+    elif "schematic" not in netlists:
+        base = "extracted layout"
+    elif getattr(config, "schematic_cells", None):
+        base = f"extracted layout, with {' and '.join(config.schematic_cells)} as schematic"
+    else:
+        base = "schematic"
     bench = config.benches.get(spec["figure"].split(".")[0])
     if bench is None:
         return "no bench"
@@ -337,21 +348,24 @@ def read_goals(path, config):
     goals = []
     for goal in config.goals:
         figure = goal.get("figure", "")
-        item = items.get(figure)
-        if item is None:
-            raise DatasheetError(f"{path}: the goals check does not list the goal on {figure!r}")
-        match = GOAL_TEXT.match(item["text"].strip())
-        if not match:
-            raise DatasheetError(f"{path}: cannot read the goal on {figure}: {item['text']!r}")
-        value = _number(match.group(1), f"{path}, goal {figure}")
-        limit = _limit(match.group(2), f"{path}, goal {figure}")
-        spec = specs.get(figure.removeprefix("spec.")) if figure.startswith("spec.") else None
-        unit = spec.get("unit", "") if spec else ""
-        about = spec.get("about", spec["name"]) if spec else figure
-        goals.append(Goal(
-            figure, about, limit.text(unit), f"{fmt(value)} {unit}".rstrip(),
-            margin_text(value, limit, unit), item["status"],
-        ))
+        # signoff judges a goal with both bounds as two items, FIGURE/min and FIGURE/max
+        names = [figure] if "min" not in goal or "max" not in goal else [f"{figure}/min", f"{figure}/max"]
+        for name in names:
+            item = items.get(name)
+            if item is None:
+                raise DatasheetError(f"{path}: the goals check does not list the goal on {name!r}")
+            match = GOAL_TEXT.match(item["text"].strip())
+            if not match:
+                raise DatasheetError(f"{path}: cannot read the goal on {name}: {item['text']!r}")
+            value = _number(match.group(1), f"{path}, goal {name}")
+            limit = _limit(match.group(2), f"{path}, goal {name}")
+            spec = specs.get(figure.removeprefix("spec.")) if figure.startswith("spec.") else None
+            unit = spec.get("unit", "") if spec else ""
+            about = spec.get("about", spec["name"]) if spec else figure
+            goals.append(Goal(
+                figure, about, limit.text(unit), f"{fmt(value)} {unit}".rstrip(),
+                margin_text(value, limit, unit), item["status"],
+            ))
     return goals
 
 

@@ -391,3 +391,54 @@ Half the amplifier bias moved the field onto the strap
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The buses over the mirror row start above its tallest device, and the field is placed so that its south vo line is level with the highest bus. With the planted fault that halves the amplifier's bias device, the mirror row lost 4 um and the field came down onto the south vss strap. The buses now start at least 6.6 um up.
+
+The change detector
+-------------------
+
+The detector is two comparators on out - ref and two latches (golar_comparators and golar_latches), joined to the core in golar_channel. Both blocks are schematics with estimated wire loads. The figures of the first four entries below come from runs of each block alone in scratch testbenches, which are not kept in the project, and the later ones from the channel's benches unless an entry says otherwise. The sizes and the operation of the blocks are described in the README, section Change detector.
+
+The comparators tripped at 103 and 121 mV
+-----------------------------------------
+
+We first sized the input ratios for kappa = 0.7, with 10 for ON and 16 for OFF, and the comparators tripped at 103 and 121 mV. The kit's pfet_01v8 has a subthreshold slope factor of about 1.7, not 1/0.7, and about 1.4 for the pair at L = 0.5. With n = 1.4 the ratios became 9 and 15 (three units against one on a 3:1 mirror, and five against one), which put the trip points at about +78 mV and -96 mV at tt.
+
+The input pair starved its tail at ss_cold
+------------------------------------------
+
+The first input units were 3/2. At ss_cold, with ref at 0.83 to 0.9 V, the pair's source sat at 1.60 V on a 1.62 V supply, which left the tail pfet 20 mV and out of saturation. The trip point fell by 9 % and the delay rose to 74 to 102 us. Units of 12/0.5 have the same 6 um2 of gate for matching and need less source-gate drop, so they leave 70 mV for the tail. The pair's n-well is also tied to its tail, which removes the body effect and keeps the slope factor from moving with common mode.
+
+Long input units held the trip constant in mV
+---------------------------------------------
+
+The receptor's gain per e-fold of light is proportional to VT, so the comparator's trip must track VT as well for the threshold in contrast to stay put over temperature. With input units 2 um long the ON trip went from 3.30 VT at 0 C to 2.73 VT at 70 C, nearly constant in mV. The slope factor of the long device falls as it warms. The pair at L = 0.5 tracks VT within about ±3 % (3.12 to 2.94 VT for ON over the same range), and we kept it.
+
+The latch pfets leaked at L = 0.15
+----------------------------------
+
+At minimum length the pfet_01v8 leaks about 0.1 nA a device at tt, and the latches drew 0.96 nA at rest at tt and 83 nA at ff_hot. Every logic pfet is now 0.84/0.25, which brings the block under 5 pA at tt and to 42 pA at ff_hot.
+
+The supply bench drew 11.8 uA
+-----------------------------
+
+Once the detector was on the channel, the supply bench read 11.8 uA at tt. After the supply ramp the blanked OFF latch sat at its balance point (off_q at 0.785 V, off_qb at 0.779 V) for the whole 30 ms of the run, with both halves conducting. A real latch leaves that point in ns, but an implicit integrator taking steps of tens of us damps the unstable mode of the latch instead of growing it, so the simulator holds the latch there. The same freeze read 4.6 uA at the ss_cold_cap_low crossing.
+
+We fixed it in three places. The latches are skewed toward the clear state: the loop nfet is doubled, the loop pfet is a quarter as strong, and 4/4 MOS gate capacitors hold q to vss and lift qb with vdd. Every channel bench sets ``.option chgtol=1e-17``, so that the latch nodes, which hold about 1 fC, count in the step control. With the default of 10 fC the simulator ignored them. The crossing's freeze went away with chgtol, but the next crossing run froze both latches at ss_cold_high_vdd (20 uA). There both set_on and set_off rose with vdd during the ramp, because each comparator's gain-stage output started at zero and its 1 nA load could not lift it while the bias was starting. The two latches then raced against each other's blanking and stopped halfway. A 2/2 pfet gate capacitor from each gain-stage output to vdd now makes that node follow the ramp, so both set inputs stay low at power-up. The supply bench then read 59.9 to 62.7 nA at the five corners and the ten crossings (``signoff sim crossings/golar_crossings.toml supply``).
+
+A stress run of the latches alone, with set_on held at vdd through the supply ramp, still froze a few mismatch samples. The power-up state of a latch in simulation is therefore not fully trusted, and the datasheet says so. In use the adapt pulse after power-up clears both latches whatever state they come up in.
+
+The threshold search missed an OFF event
+----------------------------------------
+
+With default options, the threshold search at one tt mismatch sample read no OFF event for a -50 % step at 20 nA. The ON latch had changed state inside one long time step and blanked off. We tried Gear integration, and other samples froze at a false balance point instead. A latch-only bench at 20 us steps also showed a glitch on on at adapt's rising edge. Runs with steps of 1 to 5 ns showed none of these, so the failures were the integrator's and not the circuit's. The fix is the same chgtol=1e-17 in every channel bench, with the default trapezoidal integration kept.
+
+A glitch on on at adapt's rising edge
+-------------------------------------
+
+The events bench showed a pulse of 0.1 to 0.2 us on on at adapt's rising edge, at ss_hot and ff_hot and 20 nA. off had been set by the -40 % pulse, and set_on was high because the return of light after that pulse reads as a rise when hot (design review, D8). As adapt rose, the OFF reset released the blanking at the same level of adapt at which the ON reset took hold, so for a moment the ON set gate was open with set_on high and its reset not yet holding.
+
+The set gates are now enabled by adapt_b from an inverter with a strong nfet and a weak pfet, which trips lower than the resets let go. In scratch runs of the latches alone with a slow adapt ramp, adapt_b crosses mid supply at 0.59 to 0.66 V, while a reset lets go at 0.70 to 0.91 V, so both set gates are closed before either latch releases the other. The reset nfets are 0.5 long to keep their release that high.
+
+Comparisons in ngspice's control language
+-----------------------------------------
+
+The first threshold search read every 5 % step as firing. In ngspice's control language ``let fired = peak > supply / 2`` redirects the output to a file instead of comparing, so every step read as firing. The deck uses ``gt``. Also, ``if $polarity eq on`` does not compare strings, so the deck loops over a numeric sign and sets the polarity from it.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who saw only the specification and the plan. They worked concrete cases through it by hand and reported the faults they could show. A second reading of the plan added one case, and a change to the plan made during the first transistor build (the phase-lead capacitor) was reviewed the same way, as was the plan for drawing, extracting and modelling the core (L1 to L4). The drawn core was later reviewed at a layout review (LR1 to LR3), and the plans for the receptor's margin and the change detector by one more reviewer by hand calculation (M1, D4, S1, D7), with a 30-sample mismatch run at ss_hot and transient runs of one to two seconds after power-up as evidence. This table keeps the findings, what was done about each, and the run or test that covers it. Runs named here are ``signoff run signoff/golar.toml`` on the extracted core at the five corners unless the entry says otherwise.
+The plan was reviewed before design work by reviewers who had no part in it and who saw only the specification and the plan. They worked concrete cases through it by hand and reported the faults they could show. A second reading of the plan added one case, and a change to the plan made during the first transistor build (the phase-lead capacitor) was reviewed the same way, as was the plan for drawing, extracting and modelling the core (L1 to L4). The drawn core was later reviewed at a layout review (LR1 to LR3), and the plans for the receptor's margin and the change detector by one more reviewer by hand calculation (M1, S1, D1 to D9), with a 30-sample mismatch run at ss_hot and transient runs of one to two seconds after power-up as evidence. The revised detector plan was then looked at a second time. The first transistor build of the detector added one finding of its own, a race at adapt's rising edge. This table keeps the findings, what was done about each, and the run or test that covers it. Runs named here are ``signoff run signoff/golar.toml`` on the extracted core at the five corners unless the entry says otherwise, with the comparators and latches as schematics on every bench of the channel.
 
 .. list-table::
    :header-rows: 1
@@ -106,8 +106,40 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - S1. After power-up the receptor stays unadapted for seconds to minutes. One second after a supply ramp vo - vf was still up to +356 mV at ss_cold, because the element carries vo above vf only through its channel, whose gate drive is vo - vf itself.
      - Serious
      - An adapt input on the core. While it is high, a pfet in the element's own well shorts vo to vf. It shares the element's vf diffusion, so at rest it adds no junction and no leakage to vf. A microcontroller raises adapt once the receptor has started and to re-arm after an event.
-     - The adapt bench: after a 100 us supply ramp, adapt held high from 30 ms to 35 ms, out - ref 1 ms after adapt falls is 2.35 mV worst (tt, 20 pA) against the 5 mV row at every corner, and 2.44 mV worst at the ten crossings. The extracted netlist shows the element and the switch sharing one vf diffusion. The detector's start-up and re-arm benches come with the detector.
+     - The adapt bench: after a 100 us supply ramp, adapt held high from 30 ms to 35 ms, out - ref 1 ms after adapt falls is 2.35 mV worst (tt, 20 pA) against the 5 mV row at every corner, and 2.44 mV worst at the ten crossings. The extracted netlist shows the element and the switch sharing one vf diffusion. The detector_startup row: after a 100 us supply ramp at 20 pA and 20 nA and adapt high from 30 to 35 ms, on and off stay low from 40 to 100 ms at every corner (at every corner on came up set, because the receptor is not yet adapted and out - ref reads as a rise, and adapt cleared it). The rearm row: adapt high from 15 to 20 ms clears on after a +40 % step at 1 nA in 0.42 to 0.49 us, and neither output rises in the 100 ms after, at every corner.
    * - D7. A 1 ms adapt pulse leaves about 20 mV at dim light. Closing the switch merges vo with vf, and the loop then settles with about VT Clead/(kappa I), 0.65 ms at 20 pA, so vf is still 2 mV off when the switch opens and the divider turns that into 19 to 25 mV of out - ref.
      - Serious
      - adapt is held 5 ms and raised 30 ms after power-up. The switch's inverter has a 10 um pull-up, because a fast turn-off left 5 mV at ff_hot and 20 nA (design notes).
-     - The adapt row at 20 pA and 20 nA at every corner, read 1 ms after adapt falls (2.35 mV worst).
+     - The adapt row at 20 pA and 20 nA at every corner, read 1 ms after adapt falls (2.35 mV worst). The rearm and detector_startup rows, in which the channel stays quiet after every 5 ms adapt pulse at every corner.
+   * - D1. A reset differencer behind an adaptive receptor reads the adaptation after every event as a change the other way. Once the differencer is reset after an ON event, the receptor relaxes back toward its adapted level, and that relaxation reaches the differencer as a fall of light.
+     - Serious
+     - No differencer. ref is vf through a follower equal to the output follower, and the comparators watch out - ref, which returns to zero as the receptor adapts. The receptor's adaptation is the detector's memory, and adapt re-arms both together.
+     - The rearm row: after a +40 % step at 1 nA raises on and adapt clears it, neither output rises in the 100 ms after, at every corner. The events rows (0 wrong outputs at every corner).
+   * - D2. ON and OFF outputs taken from alike common-source stages rest at opposite levels, so one of the two is asserted while nothing happens.
+     - Serious
+     - Two differential comparators on out - ref, each active high. ON has three input units on out and one on ref, OFF five on ref and one on out, so both outputs rest low.
+     - The events rows: the +5 % and -5 % pulses raise nothing, and both outputs hold within 10 % of vss until a large pulse, at every corner. The threshold rows (ON 19.4 to 23.6 %, OFF 19.8 to 24.0 %).
+   * - D3. The reset switch on the differencer could not close.
+     - Serious
+     - Removed with D1. There is no switch on the detector's analog path.
+     - The netlists spice/golar_comparators.spice and spice/golar_latches.spice, and the rearm row.
+   * - D5. The leakage of the differencer's reset switch set how slow a change could be and still fire, and left that window a factor of 22 wide.
+     - Serious
+     - Removed with D1. The receptor's adaptation sets the memory, and the ramp row sets the slowest change that must fire.
+     - The ramp row: ±40 % over 5 ms at 1 nA raises the right output, 0 wrong outputs at every corner. The datasheet (Change detector) gives the memory's dependence on direction and temperature.
+   * - D6. The output of a pfet pair only rises to its tail, 0.8 to 1.1 V, which is an inverter's trip point at 1.98 V, so the comparator's high level is not a logic high at the fast corners.
+     - Serious
+     - A gain stage referenced to vss (nfet 2/2 with a 1 nA pfet load) after the pair, and an inverter (0.42/0.5) to full levels.
+     - The events rows at ff_cold and ff_hot (1.98 V), 0 wrong outputs. The latency row, 0.19 to 0.32 ms against 3 ms (ss_hot slowest).
+   * - D8. At 70 C the return of light after a short shadow reads as a rise, so a -40 % pulse that raises off would also raise on when the light comes back.
+     - Serious
+     - Each comparator sets a latch, and the first event blanks the other polarity until adapt is raised.
+     - The events rows at ss_hot and ff_hot: after the -40 % pulse at 1 nA and 20 nA, on stays low until adapt and off stays high, 0 wrong outputs.
+   * - D9. 5 mV of hysteresis on the comparators is about two sigma of the receptor's noise on out - ref, too little to stop an output from chattering at its threshold.
+     - Serious
+     - The latch keeps the first edge, so chatter cannot toggle an output. The comparators have no hysteresis, and the hysteresis row was dropped.
+     - The events rows (0 wrong outputs at every corner). Transient runs are noiseless, so chatter itself is not simulated (datasheet, What is not covered).
+   * - Detector build. A glitch of 0.1 to 0.2 us on on at adapt's rising edge, at ss_hot and ff_hot and 20 nA in the events bench. off was set and set_on was high, because the return of light after the -40 % pulse reads as a rise when hot (D8). As adapt rose, the OFF reset released the blanking at the same level of adapt at which the ON reset takes hold.
+     - Serious
+     - The set gates are enabled by adapt_b from an inverter that trips lower than the resets let go, so both set gates close before the blanking is released. In scratch runs of the latches alone with a slow adapt ramp (not kept), adapt_b crosses mid supply at 0.59 to 0.66 V, and a reset lets go at 0.70 to 0.91 V.
+     - The events and events_tt rows, ss_hot and ff_hot at 20 nA included: 0 wrong outputs at every corner. Design notes, A glitch on on at adapt's rising edge.

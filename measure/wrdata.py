@@ -18,12 +18,7 @@ def read(path, vectors=None):
     imaginary part). The first column is the scale (time or frequency).
     """
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from None
+    text = read_text(path)
 
     lines = [(number, line) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
     if not lines:
@@ -85,6 +80,16 @@ def read(path, vectors=None):
     for name in vectors or ():
         vector(data, name, path)
     return data
+
+
+def read_text(path):
+    """The text of an input file, or a MeasureError that names it."""
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
 
 
 def vector(data, name, path="data"):

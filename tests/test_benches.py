@@ -37,17 +37,48 @@ def subcircuits(text):
     return bodies
 
 
-def core_instance(path):
-    instances = [line.split() for line in logical_lines(path.read_text()) if re.match(r"^X\S*\s.*\bgolar_core$", line, re.I)]
-    assert len(instances) == 1, f"{path.name}: expected one golar_core instance"
+def dut_instance(path):
+    """The one instance of golar_channel or golar_core in a deck, as its words."""
+    instances = [line.split() for line in logical_lines(path.read_text())
+                 if re.match(r"^X\S*\s.*\bgolar_(channel|core)$", line, re.I)]
+    assert len(instances) == 1, f"{path.name}: expected one golar_channel or golar_core instance"
     return instances[0]
+
+
+# The adapt row and the drawn core's own gain row are taken on the core alone; every other
+# bench judges the whole channel.
+CORE_DECKS = {"adapt.sp", "gain_core.sp"}
+RECEPTOR_DECKS = {"bandwidth.sp", "function.sp", "gain.sp", "noise.sp", "overshoot.sp",
+                  "range.sp", "stability.sp", "startup.sp", "supply.sp"}
 
 
 CELLS = set().union(*(subcircuits(path.read_text()) for path in SPICE))
 
 
 def test_the_core_and_its_blocks_are_known():
-    assert {"golar_core", "golar_feedback", "golar_amplifier", "golar_divider", "golar_bias", "golar_follower"} <= CELLS
+    assert {"golar_core", "golar_feedback", "golar_amplifier", "golar_divider", "golar_bias", "golar_follower",
+            "golar_comparators", "golar_latches", "golar_channel"} <= CELLS
+
+
+def test_the_channel_joins_core_comparators_and_latches():
+    body = subcircuits((ROOT / "spice/golar_channel.spice").read_text())["golar_channel"]
+    used = [line.split()[-1].lower() for line in body if line.split()[0][0].lower() == "x"]
+    assert sorted(used) == ["golar_comparators", "golar_core", "golar_latches"]
+
+
+@pytest.mark.parametrize("path", DECKS, ids=lambda path: path.name)
+def test_every_bench_but_adapt_judges_the_whole_channel(path):
+    cell = dut_instance(path)[-1].lower()
+    assert cell == ("golar_core" if path.name in CORE_DECKS else "golar_channel")
+
+
+# Receptor rows are judged with the detector attached and idle: adapt low, on and off loaded.
+@pytest.mark.parametrize("path", sorted(ROOT / "benches" / name for name in RECEPTOR_DECKS), ids=lambda path: path.name)
+def test_receptor_benches_hold_adapt_low(path):
+    words = dut_instance(path)
+    assert words[6] == "0"
+    loads = {tuple(line.split()[1:3]) for line in logical_lines(path.read_text()) if line.split()[0].lower().startswith("c")}
+    assert {("on", "0"), ("off", "0")} <= loads
 
 
 # A bench that carried its own copy of the core or of a block would not see the drawn layout.
@@ -64,14 +95,14 @@ def test_no_bench_defines_the_core_or_a_block(path):
 
 @pytest.mark.parametrize("path", [deck for deck in DECKS if deck.name != "stability.sp"], ids=lambda path: path.name)
 def test_benches_join_pd_and_pd_amp(path):
-    ports = core_instance(path)[1:-1]
+    ports = dut_instance(path)[1:-1]
     assert len(ports) == 9
     assert ports[3] == ports[4] == "pd"
 
 
 def test_stability_probe_sits_between_pd_and_pd_amp():
     path = ROOT / "benches/stability.sp"
-    assert core_instance(path)[4:6] == ["pd", "pd_amp"]
+    assert dut_instance(path)[4:6] == ["pd", "pd_amp"]
     lines = [line.split() for line in logical_lines(path.read_text())]
     sources = {words[0].lower(): words[1:3] for words in lines if words[0].lower() in ("vtian", "itian")}
     assert sources == {"vtian": ["pd_amp", "pd"], "itian": ["0", "pd"]}

@@ -21,10 +21,12 @@ def run(output, returncode=0, bench="bandwidth"):
 
 # collecting signoff's verdicts
 
-def test_met_and_missed_rows_in_either_order():
+# signoff adds "on the schematic" to a verdict when any cell of the run is a schematic
+@pytest.mark.parametrize("qualifier", ["", " on the schematic"])
+def test_met_and_missed_rows_in_either_order(qualifier):
     lines = [
-        "row overshoot_100p, missed: 31.2 % (at most 25) at ss_hot_cap_low",
-        "row overshoot_20n, met: 0.4 % (at most 25) at ss_hot_cap_low",
+        f"row overshoot_100p, missed{qualifier}: 31.2 % (at most 25) at ss_hot_cap_low",
+        f"row overshoot_20n, met{qualifier}: 0.4 % (at most 25) at ss_hot_cap_low",
     ]
     for output in ("\n".join(lines), "\n".join(reversed(lines))):
         results = {result.row: result for result in collect(run(output, returncode=1, bench="overshoot"))}
@@ -333,3 +335,16 @@ def test_missing_or_garbled_ci_table_fails(tmp_path, table):
         path.write_text(table)
     with pytest.raises(CrossingError):
         compare(crossing_results(), compared_config(tmp_path), path)
+
+
+def test_simulated_cells_name_the_drawn_one_first(tmp_path):
+    from crossings.run import simulated_text
+    (tmp_path / "golar_latches.schematic.spice").write_text("* golar_latches\n.subckt golar_latches\n")
+    (tmp_path / "golar_core.spice").write_text("* golar_core, extracted by Magic\n.subckt golar_core\n")
+    (tmp_path / "golar_comparators.schematic.spice").write_text("* golar_comparators\n")
+    netlists = sorted(tmp_path.glob("*.spice"))
+    expected = "golar_core, extracted by Magic; golar_comparators as schematic; golar_latches as schematic"
+    assert simulated_text(netlists) == expected
+    assert simulated_text(reversed(netlists)) == expected
+    assert simulated_text([]) == ""
+

@@ -474,6 +474,42 @@ def test_readme_missing_or_garbled_goals_fail(tmp_path, report):
         readme_rows(tmp_path)
 
 
+TWO_SIDED_GOAL = """
+[[goal]]
+figure = "spec.range"
+min = 250
+max = 400
+"""
+
+
+def two_sided_report(lower, upper):
+    report = json.loads((CASES / "results_report.json").read_text())
+    items = report["checks"]["goals"]["items"]
+    items[:] = [item for item in items if item["name"] != "spec.range"]
+    items += [{"name": "spec.range/min", "status": "pass", "text": lower},
+              {"name": "spec.range/max", "status": "pass", "text": upper}]
+    return json.dumps(report)
+
+
+def test_a_goal_with_both_bounds_gives_two_lines(tmp_path):
+    config = RESULTS_CONFIG.replace('[[goal]]\nfigure = "spec.range"\nmin = 250\n', TWO_SIDED_GOAL.lstrip())
+    assert config != RESULTS_CONFIG
+    results_project(tmp_path, config=config, report=two_sided_report("280.17 (at least 250)", "280.17 (at most 400)"))
+    section, _ = readme_rows(tmp_path)
+    ranges = [goal for goal in section.goals if goal.figure == "spec.range"]
+    assert [(goal.target, goal.margin) for goal in ranges] == [("250 mV or more", "30.2 mV"), ("400 mV or less", "120 mV")]
+
+
+def test_a_goal_with_both_bounds_needs_both_items(tmp_path):
+    config = RESULTS_CONFIG.replace('[[goal]]\nfigure = "spec.range"\nmin = 250\n', TWO_SIDED_GOAL.lstrip())
+    report = json.loads(two_sided_report("280.17 (at least 250)", "280.17 (at most 400)"))
+    report["checks"]["goals"]["items"] = [item for item in report["checks"]["goals"]["items"]
+                                          if item["name"] != "spec.range/max"]
+    results_project(tmp_path, config=config, report=json.dumps(report))
+    with pytest.raises(DatasheetError, match="spec.range/max"):
+        readme_rows(tmp_path)
+
+
 def test_readme_needs_no_report_without_goals(tmp_path):
     config = RESULTS_CONFIG.partition("[[goal]]")[0]
     results_project(tmp_path, report=False, config=config)
@@ -571,6 +607,35 @@ def test_the_model_benchs_own_figures_and_its_agreement_are_told_apart():
     assert rows.source_text(config, {"figure": "model.bw_error_pct"}, ["configured"]) == "model against extracted layout"
     assert rows.source_text(config, {"figure": "model.bw_100p_hz"}, ["configured"]) == "model, from the extracted layout"
     assert rows.source_text(config, {"figure": "gain.gain_vpd"}, ["configured"]) == "extracted layout"
+    assert rows.source_text(config, {"figure": "gain.gain_vpd"}, ["schematic"]) == "schematic"
+
+
+def test_a_drawn_cell_beside_schematic_cells_is_named_in_the_source(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff/demo.limits.toml").write_text(LIMITS)
+    mixed = CONFIG.replace('[library]\ncells = ["golar_core"]\nlayout = "build/layout/{cell}.gds"\n',
+                           '[[cell]]\nname = "golar_core"\nlayout = "build/layout/{cell}.gds"\n\n'
+                           '[[cell]]\nname = "golar_latches"\nschematic = "spice/golar_latches.spice"\n\n'
+                           '[[cell]]\nname = "golar_comparators"\nschematic = "spice/golar_comparators.spice"\n')
+    assert mixed != CONFIG
+    (tmp_path / "signoff/demo.toml").write_text(mixed)
+    config = rows.read_config("signoff/demo.toml", root=tmp_path)
+    assert config.has_layout and config.schematic_cells == ["golar_comparators", "golar_latches"]
+    assert rows.source_text(config, {"figure": "gain.gain_vpd"}, ["schematic"]) == \
+        "extracted layout, with golar_comparators and golar_latches as schematic"
+    assert rows.source_text(config, {"figure": "gain.gain_vpd"}, ["configured"]) == "extracted layout"
+    assert rows.source_text(config, {"figure": "model.bw_100p_hz"}, ["schematic"]) == \
+        "model, from the extracted layout, with golar_comparators and golar_latches as schematic"
+
+
+def test_schematic_cells_alone_are_a_schematic_source(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff/demo.limits.toml").write_text(LIMITS)
+    plain = CONFIG.replace('layout = "build/layout/{cell}.gds"\n', "")
+    assert plain != CONFIG
+    (tmp_path / "signoff/demo.toml").write_text(plain)
+    config = rows.read_config("signoff/demo.toml", root=tmp_path)
+    assert not config.has_layout
     assert rows.source_text(config, {"figure": "gain.gain_vpd"}, ["schematic"]) == "schematic"
 
 

@@ -1,8 +1,10 @@
 # GOLAR
 
-GOLAR is one channel of a continuous-time adaptive logarithmic photoreceptor for SKY130, built from 1.8 V devices and specified from 1.62 to 1.98 V and 0 to 70 C. It turns the current of an on-die n-well photodiode into a voltage that moves about 1 V for each decade of light on short time scales, while an expansive adaptive element pulls the operating point back on long ones. A microcontroller that wakes when light changes watches the output. The receptor is the adaptive circuit of Delbruck's thesis (Investigations of Analog VLSI Visual Transduction and Motion Processing, chapter 2): a feedback transistor from the photodiode node, a cascoded inverting amplifier, and a MIM capacitive divider with the expansive element across its upper capacitor, which sets the gain.
+GOLAR is one channel of a light-change detector for SKY130, built from 1.8 V devices and specified from 1.62 to 1.98 V and 0 to 70 C. A continuous-time adaptive logarithmic photoreceptor turns the current of an on-die n-well photodiode into a voltage that moves about 1 V for each decade of light on short time scales, while an expansive adaptive element pulls the operating point back on long ones. A change detector behind it raises the output on when the light rises by about 20 % and off when it falls by about as much, and holds that output until the adapt input is raised. The channel is a wake line for a microcontroller, which sleeps until on or off rises, reads which of the two it was, and raises adapt to re-arm the channel at the present light.
 
-The channel is hand-written SPICE for ngspice, and its core is drawn in Magic from the kit's device generators. Every bench simulates the extracted core at five corners. A Python model of the loop takes its parameters from open-loop runs of the same extracted core and agrees with it within 2.7 % on bandwidth at 100 pA. The datasheet is [doc/datasheet.md](doc/datasheet.md).
+The receptor is the adaptive circuit of Delbruck's thesis (Investigations of Analog VLSI Visual Transduction and Motion Processing, chapter 2): a feedback transistor from the photodiode node, a cascoded inverting amplifier, and a MIM capacitive divider with the expansive element across its upper capacitor, which sets the gain. The detector needs no memory of its own. It compares the output with a copy of the receptor's adapted level, so the receptor's adaptation is what it remembers, and two comparators and two latches turn the difference into events.
+
+The channel is hand-written SPICE for ngspice. The receptor core is drawn in Magic from the kit's device generators, while the comparators and latches are schematics with estimated wire loads and are not drawn yet. Every bench of the channel simulates the extracted core with the schematic detector at five corners. A Python model of the receptor loop takes its parameters from open-loop runs of the same extracted core and agrees with it within 2.7 % on bandwidth at 100 pA. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -18,10 +20,41 @@ The channel is hand-written SPICE for ngspice, and its core is drawn in Magic fr
                 +--------+        +---- expansive pfet (own n-well at vo) -+---- Cload (6 units) ---- vss
                                   +---- adapt switch (same well) ----------+   (closed while adapt is high)
                                   +---------------------------------------------> [reference follower] --> ref
- bench iref --> [bias: nfet mirror] --> amplifier bias, cascode gate, ibias (both follower sinks)
+ bench iref --> [bias: nfet mirror] --> amplifier bias, cascode gate, ibias (both follower sinks, comparator bias)
+
+                     golar_comparators                                golar_latches
+ out, ref --+--> [ON:  trips at out - ref = n VT ln 9 ] -- set_on ---> [on latch ] --> [2 inverters] --> on (1 pF)
+            |                                                             ^    |
+            |                                                             |    |  each latch blanks the
+            |                                                             |    v  other through its qb node
+            +--> [OFF: trips at ref - out = n VT ln 15] -- set_off --> [off latch] --> [2 inverters] --> off (1 pF)
+ ibias ---> [comparator bias, 2/5 of iref]                                  ^
+ adapt ---------------------------------------------------------------------+  clears both, set gates closed
+   (also closes the core's adapt switch)                                         through adapt_b
 ```
 
-The loop is cut at the core's boundary. pd carries the feedback source and Clead, and pd_amp is the amplifier gate alone. Every bench joins the two at the photodiode, except the stability bench, which puts Tian's probe between them. ref is vf through a follower equal to the output follower, so out - ref is the change of light on the short time scale and is zero once the receptor has adapted. The change detector will watch it. While adapt is high, the adapt switch shorts vo to vf and the receptor takes the present light as adapted. Every bench here holds adapt low and leaves ref and ibias unloaded, except the adapt bench.
+The loop is cut at the core's boundary. pd carries the feedback source and Clead, and pd_amp is the amplifier gate alone. Every bench joins the two at the photodiode, except the stability bench, which puts Tian's probe between them.
+
+Every receptor bench instantiates golar_channel with adapt held low and 1 pF on on and off, so each receptor row is judged with the detector attached and the supply row counts the whole channel. Three benches keep the core alone: the adapt bench, the model bench and the drawn core's own gain bench (benches/gain_core.sp, run by signoff/golar_core.toml).
+
+## Change detector
+
+ref is vf through a follower equal to the output follower, so out - ref is the change of light on the short time scale and returns to zero as the receptor adapts. There is no differencer and no reset switch on the analog side. While adapt is high, the core's adapt switch shorts vo to vf, and the receptor takes the present light as adapted.
+
+Two comparators watch out - ref. Each has a pfet_01v8 input pair of 12/0.5 units with its n-well tied to its own tail, a tail of three 1 nA pfet units (1/4), an nfet mirror load with a 3:1 ratio (2/4 units), a gain stage referenced to vss (an nfet 2/2 with a 1 nA pfet load) and an inverter (0.42/0.5) to full logic levels. We need the gain stage because the high level of a pfet pair's output only reaches its tail, 0.8 to 1.1 V, which is about an inverter's trip point at 1.98 V. The ON pair has three input units on out and one on ref, and the OFF pair five on ref and one on out. With the 3:1 mirror the effective ratios are 9 and 15, so ON trips at out - ref = n VT ln 9 and OFF at ref - out = n VT ln 15, with n about 1.4 for this pair at L = 0.5. At tt that is about +78 mV and -96 mV. The receptor's gain is proportional to VT as well, so the threshold in contrast holds over temperature without trim. The bias is an nfet 2/4 on ibias, which takes 2/5 of the 5 nA bench current, into a pfet diode of two 1/4 units. A 2/2 pfet gate capacitor from each gain-stage output to vdd keeps set_on and set_off low while the supply ramps up, so the two latches never race each other at power-up.
+
+Each comparator sets a latch, and the first event wins. For on, the set gate is on_qb = not(on_q or (set_on and off_qb and adapt_b)), the reset is a NOR, on_q = nor(adapt, on_qb), and the pin is driven from on_q through two inverters. off is built the same way. Blanking is taken from the other latch's qb node, not from its loaded pin, so once on is set, off cannot be set until adapt has cleared both. adapt_b comes from one inverter with a low trip point (about 0.6 V), below the 0.7 to 0.9 V at which the reset NORs let go. As adapt rises, both set gates close before either reset releases the blanking (design notes, A glitch on on at adapt's rising edge). The logic pfets are 0.84/0.25 to keep leakage down. The latches are skewed toward the clear state at power-up: the loop nfet is doubled, the loop pfet is a quarter as strong, and 4/4 MOS gate capacitors hold q to vss and lift qb with vdd. The two latches have 38 MOS devices and leak a few pA at tt.
+
+## Using on, off and adapt
+
+on and off are active high, swing rail to rail and stay high until adapt is raised. A microcontroller uses them as follows:
+
+1. After power-up, wait until the receptor has started (30 ms in the benches) and raise adapt once for 5 ms. The latches can come up in either state, and this clears them.
+2. Sleep with a wake on the rising edge of on or off.
+3. After waking, read on and off. on means the light rose and off means it fell. The other output stays low, because the first event blanks it.
+4. Raise adapt for 5 ms. This clears both latches, holds them clear while adapt is high, and re-arms the channel at the present light.
+
+A change of about 20 % of the light in either direction fires. A change slower than the receptor's memory does not fire. The ramp row requires a ±40 % change over 5 ms at 1 nA to raise the right output. How long the memory lasts depends on the direction and the temperature. In the detector's planning runs (not repeated on this build), a +40 % step on the retuned core kept most of its transient for seconds at tt, but a -40 % step at 70 C decayed in tens of ms through the element's junction. A darkening slower than a few tens of ms is therefore missed when hot.
 
 ## Blocks
 
@@ -33,24 +66,31 @@ The loop is cut at the core's boundary. pd carries the feedback source and Clead
 | golar_bias | spice/golar_bias.spice | vdd iref ibamp vcas ibfol vss | nfet mirror on the 5 nA bench current, 8 nA for the amplifier, cascode gate from a source follower on a diode stack |
 | golar_follower | spice/golar_follower.spice | vdd vo out ibfol vss | nfet_01v8_lvt 10/1 source follower and its 5 nA sink |
 | golar_core | spice/golar_core.spice, layout/golar_core.tcl | vdd vss iref pd pd_amp out ref ibias adapt | the five blocks, a second golar_follower from vf to ref, the adapt inverter and six MIM units of load on vo; vf and vo are labelled in the layout for probes |
+| golar_comparators | spice/golar_comparators.spice | vdd vss out ref ibias set_on set_off | the ON and OFF comparators on out - ref and their bias |
+| golar_latches | spice/golar_latches.spice | vdd vss set_on set_off adapt on off | the on and off latches with blanking, their reset by adapt, the pin buffers, the adapt_b inverter and the power-up skew capacitors |
+| golar_channel | spice/golar_channel.spice | vdd vss iref pd pd_amp adapt out on off | golar_core, golar_comparators and golar_latches, joined |
 
-ibias is the gate line of the mirror, which sets both follower sinks. The photodiode is a bench model (benches/photodiode.spice) and is never part of the core: an ideal 1 pF, the light current through an ideal junction so that .noise sees its 2qI shot noise, and the dark current of the kit's n-well photodiode law for 110 x 110 um (0.7 pA at 27 C, 180 pA at 70 C) with its own shot noise.
+golar_core is drawn, and the benches simulate it as extracted by Magic. golar_comparators and golar_latches are schematics with estimated wire loads on their nodes (1 to 5 fF). golar_channel only joins the three cells and is not listed in signoff, which supplies each cell's netlist to the benches that include it.
+
+ibias is the gate line of the mirror, which sets both follower sinks and the comparator bias. The photodiode is a bench model (benches/photodiode.spice) and is never part of the channel: an ideal 1 pF, the light current through an ideal junction so that .noise sees its 2qI shot noise, and the dark current of the kit's n-well photodiode law for 110 x 110 um (0.7 pA at 27 C, 180 pA at 70 C) with its own shot noise.
 
 | Port | Use |
 |---|---|
-| vdd, vss | supply, 1.62 to 1.98 V; straps on met4 along the north and south edges |
+| vdd, vss | supply, 1.62 to 1.98 V; on the core, straps on met4 along the north and south edges |
 | iref | bench bias current, 5 nA into the mirror |
-| pd, pd_amp | the photodiode's cathode, joined to both outside the core |
+| pd, pd_amp | the photodiode's cathode, joined to both outside the channel |
 | out | the receptor's output, about 1 V per decade of light on short time scales |
-| ref | vf through the reference follower |
-| ibias | the mirror's gate line, for the change detector's bias |
-| adapt | logic input, active high: vo is shorted to vf while it is high |
+| on | logic output, active high, set by a rise of light of about 20 % and held until adapt |
+| off | logic output, active high, set by a fall of light of about 20 % and held until adapt |
+| adapt | logic input, active high: vo is shorted to vf, and both latches are cleared and held clear |
+
+ref and ibias are ports of golar_core and nets inside the channel. ref is vf through the reference follower, and ibias is the mirror's gate line.
 
 ## Layout
 
 ![golar_core as drawn, 138.8 x 98.8 um](doc/golar_core_layout.png)
 
-The core is 138.8 x 98.8 um inside its prBoundary. The picture is generated by `make plot-layout` (layout/plot.py) from the GDS that `make layout` draws, with the pins at the edge and a 20 um scale bar.
+The core is 138.8 x 98.8 um inside its prBoundary. The comparators and latches are not drawn yet, so the core is the only layout. The picture is generated by `make plot-layout` (layout/plot.py) from the GDS that `make layout` draws, with the pins at the edge and a 20 um scale bar.
 
 The photodiode is meant to sit north of the core, where pd and pd_amp leave side by side at the north-west corner of the MIM field. out and ref leave together at the south-west corner, away from the bias pins, and iref, ibias and adapt leave on the west edge beside the mirror and the adapt inverter. vdd and vss are straps on met4 along the north and south edges.
 
@@ -85,40 +125,51 @@ Magic counts about 9.5 fF between the plates of every 10 um MIM unit (met4 over 
 
 ## Results
 
-The table below is generated by `make results` (datasheet/rows.py) from the spec table and report that `signoff run` leaves in build/signoff/, so it shows what the last run judged. Each row runs at the five corners tt, ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 70 C), ff_cold (1.98 V, 0 C) and ff_hot (1.98 V, 70 C) unless its text says typical, and the mismatch rows run 30 fixed-seed samples. Worst is signoff's own worst figure, the one nearest its limit, and Where is its corner or sample. Margin is that figure's distance inside the limit in the limit's unit (points for a row in percent). Range is the least and greatest figure over the corners or samples. Source says whether the figure comes from the extracted layout, the schematic or the model. The goals are design targets with margin over the rows, and signoff's goals check judges them.
+The table below is generated by `make results` (datasheet/rows.py) from the spec table and report that `signoff run` leaves in build/signoff/, so it shows what the last run judged. Each row runs at the five corners tt, ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 70 C), ff_cold (1.98 V, 0 C) and ff_hot (1.98 V, 70 C) unless its text says typical, and the mismatch rows run 30 fixed-seed samples. Worst is signoff's own worst figure, the one nearest its limit, and Where is its corner or sample. Margin is that figure's distance inside the limit in the limit's unit (points for a row in percent). Range is the least and greatest figure over the corners or samples. Source says where the figure comes from: the extracted core (with golar_comparators and golar_latches as schematics on the channel benches), the drawn geometry or the model. The goals are design targets with margin over the rows, and signoff's goals check judges them.
 
 <!-- results: generated by make results (datasheet/rows.py) from signoff run; do not edit -->
 | Row | Limit | Worst | Where | Margin | Range | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Whole channel adapts and responds from 20 pA to 20 nA, per decade of diode current, typical | 0.5 to 1.5 V/dec | 0.785 V/dec | tt | 0.285 V/dec | 0.785 to 1.04 | extracted layout | met |
-| Whole channel adapts and responds from 20 pA to 20 nA, per decade of diode current | 0.5 to 1.5 V/dec | 0.710 V/dec | ss_cold | 0.210 V/dec | 0.710 to 1.16 | extracted layout | met |
-| Transient gain at 1 nA per decade of light, extracted layout | 0.5 to 1.5 V/dec | 0.938 V/dec | ss_cold | 0.438 V/dec | 0.938 to 1.04 | extracted layout | met |
-| Transient gain at 1 nA per decade of light, mismatch | 0.5 to 1.5 V/dec | 1.04 V/dec | tt sample 9 | 0.460 V/dec | 1.03 to 1.04 | extracted layout | met |
-| Small-signal -3 dB bandwidth at 100 pA, extracted layout | 500 Hz or more | 825 Hz | ss_cold | 325 Hz | 825 to 1222 | extracted layout | met |
-| Overshoot on a +20 % step at 100 pA | 25 % or less | 15.4 % | ff_cold | 9.62 points | 6.70 to 15.4 | extracted layout | met |
-| Overshoot on a +20 % step at 20 nA | 25 % or less | 0 % | tt | 25.0 points | 0 | extracted layout | met |
-| RMS contrast noise, 1 Hz to 10 kHz, at 100 pA | 1 % or less | 0.781 % | ff_hot | 0.219 points | 0.368 to 0.781 | extracted layout | met |
-| Adapted output distance from either rail, 20 pA to 20 nA | 200 mV or more | 278 mV | ff_hot | 78.0 mV | 278 to 1543 | extracted layout | met |
-| Supply current with the bench bias, typical | 1000 nA or less | 53.0 nA | tt | 947 nA | 53.0 | extracted layout | met |
-| Receptor loop phase margin at 20 pA, 100 pA, 1 nA and 20 nA | 15 deg or more | 53.8 deg | ff_cold | 38.8 deg | 53.8 to 89.7 | extracted layout | met |
-| Time from a supply ramp until the channel is in its operating window, at 20 pA and 20 nA | 50 ms or less | 2.92 ms | ss_cold | 47.1 ms | 0.528 to 2.92 | extracted layout | met |
+| Whole channel adapts and responds from 20 pA to 20 nA, per decade of diode current, typical | 0.5 to 1.5 V/dec | 0.785 V/dec | tt | 0.285 V/dec | 0.785 to 1.04 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Whole channel adapts and responds from 20 pA to 20 nA, per decade of diode current | 0.5 to 1.5 V/dec | 0.710 V/dec | ss_cold | 0.210 V/dec | 0.710 to 1.16 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Transient gain at 1 nA per decade of light, extracted layout | 0.5 to 1.5 V/dec | 0.938 V/dec | ss_cold | 0.438 V/dec | 0.938 to 1.04 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Transient gain at 1 nA per decade of light, mismatch | 0.5 to 1.5 V/dec | 1.04 V/dec | tt sample 9 | 0.460 V/dec | 1.03 to 1.04 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Small-signal -3 dB bandwidth at 100 pA, extracted layout | 500 Hz or more | 825 Hz | ss_cold | 325 Hz | 825 to 1222 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Overshoot on a +20 % step at 100 pA | 25 % or less | 15.4 % | ff_cold | 9.62 points | 6.70 to 15.4 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Overshoot on a +20 % step at 20 nA | 25 % or less | 0 % | tt | 25.0 points | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| RMS contrast noise, 1 Hz to 10 kHz, at 100 pA | 1 % or less | 0.781 % | ff_hot | 0.219 points | 0.368 to 0.781 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Adapted output distance from either rail, 20 pA to 20 nA | 200 mV or more | 278 mV | ff_hot | 78.0 mV | 278 to 1543 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Supply current with the bench bias, typical | 1000 nA or less | 61.3 nA | tt | 939 nA | 61.3 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Receptor loop phase margin at 20 pA, 100 pA, 1 nA and 20 nA | 15 deg or more | 53.8 deg | ff_cold | 38.8 deg | 53.8 to 89.8 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Time from a supply ramp until the channel is in its operating window, at 20 pA and 20 nA | 50 ms or less | 2.91 ms | ss_cold | 47.1 ms | 0.533 to 2.91 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
 | Model bandwidth at 100 pA against the extracted transistors | -20 to 20 % | 2.66 % | ff_hot | 17.3 points | 1.60 to 2.66 | model against extracted layout | met |
-| Overshoot on a -20 % step at 100 pA | 25 % or less | 16.4 % | ff_cold | 8.57 points | 8.09 to 16.4 | extracted layout | met |
-| Overshoot on a -20 % step at 20 nA | 25 % or less | 0.328 % | ff_hot | 24.7 points | 0 to 0.328 | extracted layout | met |
-| Small-signal -3 dB bandwidth at 100 pA, mismatch | 500 Hz or more | 807 Hz | tt sample 25 | 307 Hz | 807 to 860 | extracted layout | met |
-| Small-signal -3 dB bandwidth at 100 pA, mismatch at ss_hot | 500 Hz or more | 961 Hz | ss_hot sample 25 | 461 Hz | 961 to 1040 | extracted layout | met |
-| Small-signal -3 dB bandwidth at 100 pA, mismatch at ss_cold | 500 Hz or more | 803 Hz | ss_cold sample 25 | 303 Hz | 803 to 860 | extracted layout | met |
-| Overshoot on a -20 % step at 100 pA, mismatch at ff_cold | 25 % or less | 16.5 % | ff_cold sample 22 | 8.50 points | 16.3 to 16.5 | extracted layout | met |
-| Overshoot on a +20 % step at 100 pA, mismatch | 25 % or less | 13.6 % | tt sample 11 | 11.4 points | 13.3 to 13.6 | extracted layout | met |
-| Overshoot on a -20 % step at 100 pA, mismatch | 25 % or less | 14.5 % | tt sample 22 | 10.5 points | 14.3 to 14.5 | extracted layout | met |
+| Overshoot on a -20 % step at 100 pA | 25 % or less | 16.4 % | ff_cold | 8.57 points | 8.08 to 16.4 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Overshoot on a -20 % step at 20 nA | 25 % or less | 0.329 % | ff_hot | 24.7 points | 0 to 0.329 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Small-signal -3 dB bandwidth at 100 pA, mismatch | 500 Hz or more | 807 Hz | tt sample 25 | 307 Hz | 807 to 860 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Small-signal -3 dB bandwidth at 100 pA, mismatch at ss_hot | 500 Hz or more | 961 Hz | ss_hot sample 25 | 461 Hz | 961 to 1039 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Small-signal -3 dB bandwidth at 100 pA, mismatch at ss_cold | 500 Hz or more | 803 Hz | ss_cold sample 25 | 303 Hz | 803 to 860 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Overshoot on a -20 % step at 100 pA, mismatch at ff_cold | 25 % or less | 16.5 % | ff_cold sample 24 | 8.50 points | 16.3 to 16.5 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Overshoot on a +20 % step at 100 pA, mismatch | 25 % or less | 13.6 % | tt sample 11 | 11.4 points | 13.3 to 13.6 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Overshoot on a -20 % step at 100 pA, mismatch | 25 % or less | 14.5 % | tt sample 22 | 10.5 points | 14.3 to 14.5 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
 | Model bandwidth at 100 pA | 500 Hz or more | 837 Hz | ss_cold | 337 Hz | 837 to 1253 | model, from the extracted layout | met |
 | Model overshoot on a +20 % step at 20 pA | 25 % or less | 13.0 % | ff_hot | 12.0 points | 4.58 to 13.0 | model, from the extracted layout | met |
 | Model overshoot on a -20 % step at 20 pA | 25 % or less | 13.3 % | ff_hot | 11.7 points | 2.03 to 13.3 | model, from the extracted layout | met |
 | out - ref 1 ms after a 5 ms adapt pulse, from power-up, at 20 pA and 20 nA | 5 mV or less | 2.35 mV | tt | 2.65 mV | 0.579 to 2.35 | extracted layout | met |
+| +-40 % pulses raise the right output until adapt, +-5 % raise nothing, at 1 nA and 20 nA, typical | 0 or less | 0 | tt | 0 | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| +-40 % pulses raise the right output until adapt, +-5 % raise nothing, at 1 nA and 20 nA | 0 or less | 0 | tt | 0 | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Smallest light step that raises on, at 1 nA and 20 nA | 10 to 35 % | 19.4 % | ss_hot | 9.41 points | 19.4 to 23.6 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Smallest light step down that raises off, in magnitude, at 1 nA and 20 nA | 10 to 35 % | 19.8 % | tt | 9.77 points | 19.8 to 24.0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Smallest light step that raises on, at 1 nA and 20 nA, mismatch | 10 to 35 % | 18.0 % | tt sample 20 | 8.01 points | 18.0 to 22.6 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Smallest light step down that raises off, in magnitude, at 1 nA and 20 nA, mismatch | 10 to 35 % | 18.0 % | tt sample 6 | 8.01 points | 18.0 to 22.2 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| A +-40 % change of light over 5 ms at 1 nA raises the right output | 0 or less | 0 | tt | 0 | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Latency from a +100 % light step at 100 pA to on | 3 ms or less | 0.316 ms | ss_hot | 2.68 ms | 0.186 to 0.316 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| A +-50 mV supply step with 10 us edges, at 1 nA and 20 pA, raises neither output | 0 or less | 0 | tt | 0 | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| After a 100 us supply ramp and adapt held 5 ms from 30 ms, on and off low from 40 to 100 ms, at 20 pA and 20 nA | 0 or less | 0 | tt | 0 | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Adapt held 5 ms clears on after a +40 % step at 1 nA, and neither output rises in the 100 ms after | 0 or less | 0 | tt | 0 | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
 
 From `signoff run signoff/golar.toml`.
 
-Goals of `signoff run signoff/golar.toml` (16 of 16 met):
+Goals of `signoff run signoff/golar.toml` (24 of 24 met):
 
 | Goal on the row | Target | Figure | Margin | Status |
 |---|---|---|---|---|
@@ -129,7 +180,7 @@ Goals of `signoff run signoff/golar.toml` (16 of 16 met):
 | Overshoot on a +20 % step at 100 pA | 20 % or less | 15.4 % | 4.62 points | pass |
 | Overshoot on a -20 % step at 100 pA | 20 % or less | 16.4 % | 3.57 points | pass |
 | Overshoot on a +20 % step at 20 nA | 20 % or less | 0 % | 20.0 points | pass |
-| Overshoot on a -20 % step at 20 nA | 20 % or less | 0.328 % | 19.7 points | pass |
+| Overshoot on a -20 % step at 20 nA | 20 % or less | 0.329 % | 19.7 points | pass |
 | Overshoot on a +20 % step at 100 pA, mismatch | 20 % or less | 13.6 % | 6.39 points | pass |
 | Overshoot on a -20 % step at 100 pA, mismatch | 20 % or less | 14.5 % | 5.51 points | pass |
 | Overshoot on a -20 % step at 100 pA, mismatch at ff_cold | 20 % or less | 16.5 % | 3.50 points | pass |
@@ -137,7 +188,15 @@ Goals of `signoff run signoff/golar.toml` (16 of 16 met):
 | Model overshoot on a -20 % step at 20 pA | 20 % or less | 13.3 % | 6.68 points | pass |
 | RMS contrast noise, 1 Hz to 10 kHz, at 100 pA | 0.9 % or less | 0.781 % | 0.119 points | pass |
 | Adapted output distance from either rail, 20 pA to 20 nA | 250 mV or more | 278 mV | 28.0 mV | pass |
-| Supply current with the bench bias, typical | 100 nA or less | 53.0 nA | 47.0 nA | pass |
+| Supply current with the bench bias, typical | 100 nA or less | 61.3 nA | 38.7 nA | pass |
+| Smallest light step that raises on, at 1 nA and 20 nA | 14 % or more | 19.4 % | 5.41 points | pass |
+| Smallest light step that raises on, at 1 nA and 20 nA | 28 % or less | 19.4 % | 8.59 points | pass |
+| Smallest light step down that raises off, in magnitude, at 1 nA and 20 nA | 14 % or more | 19.8 % | 5.77 points | pass |
+| Smallest light step down that raises off, in magnitude, at 1 nA and 20 nA | 28 % or less | 19.8 % | 8.23 points | pass |
+| Smallest light step that raises on, at 1 nA and 20 nA, mismatch | 14 % or more | 18.0 % | 4.01 points | pass |
+| Smallest light step that raises on, at 1 nA and 20 nA, mismatch | 28 % or less | 18.0 % | 9.99 points | pass |
+| Smallest light step down that raises off, in magnitude, at 1 nA and 20 nA, mismatch | 14 % or more | 18.0 % | 4.01 points | pass |
+| Smallest light step down that raises off, in magnitude, at 1 nA and 20 nA, mismatch | 28 % or less | 18.0 % | 9.99 points | pass |
 
 | Row | Limit | Worst | Where | Margin | Range | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -151,34 +210,51 @@ From `signoff run signoff/golar_core.toml`.
 
 The -20 % overshoot rows, the mismatch rows on bandwidth and overshoot, and the model's bandwidth and 20 pA overshoot rows are the project's own. The specification's overshoot rows take the +20 % step, but Q rises as the light falls, so the falling step is the less damped one. Q at 100 pA also sits in a narrow window between the bandwidth and overshoot rows and is set by mirror ratios and capacitor units, so those rows run mismatch as well.
 
+The detector's rows are the project's own too. Each logic bench writes on, off and vdd with a list of windows in which an output must sit within 10 % of a given rail into 1 pF, and measure/logic.py counts the windows that an output misses.
+
+| Bench | What it does | Row |
+|---|---|---|
+| events | From the adapted state at 1 nA and 20 nA, 5 ms pulses of +5 %, -5 %, +40 % and -40 %, with adapt held 5 ms after each | events_tt and events, no wrong output |
+| threshold | Bisects the step size to 0.5 % of contrast at 1 nA and 20 nA, from a 5 % step that must not fire and a 50 % step that must | threshold_on and threshold_off, 10 to 35 %, also over 30 mismatch samples at tt |
+| ramp | ±40 % over 5 ms at 1 nA | ramp, no wrong output |
+| latency | +100 % step at 100 pA, from the middle of the light edge to on at half the supply | latency, 3 ms or less |
+| supply_step | ±50 mV on vdd with 10 us edges at 1 nA and 20 pA | supply_step, no output |
+| detector_startup | 100 us supply ramp at 20 pA and 20 nA, adapt high from 30 to 35 ms | detector_startup, on and off low from 40 to 100 ms |
+| rearm | +40 % step at 1 nA, adapt high from 15 to 20 ms | rearm, on cleared and neither output high for 100 ms after |
+
+A threshold search that cannot start prints its bound (0, 5 or 50) instead of a threshold, so the row fails rather than losing one light level. The threshold goals of 14 to 28 % are judged by signoff on each row's worst figure, the one nearest the row's limits, so their upper bound does not see the greatest threshold. The greatest, 24.0 % at the corners, is in the table's Range column. Every channel bench sets `.option chgtol=1e-17`, because the latch nodes hold about 1 fC and the default step control ignores them (design notes, The supply bench drew 11.8 uA).
+
 ### Model
 
-model/receptor.py writes the loop as Kirchhoff's current law at pd, vf and vo, with the phase-lead capacitor between vf and pd, the dark current at every level, the follower as one pole, and the noise of the light and dark currents, the feedback transistor and the amplifier. model/extract.py takes every parameter from open-loop runs of the extracted core at the corner and light level: two DC sweeps of the feedback transistor with pd held and vf forced, three .ac runs that drive one of pd, vf and vo with the other two held, and a .noise run with pd fed by a noiseless current. The model bench (`python3 -m model.bench`, a command bench of signoff/golar.toml) runs them at 100 pA and 20 pA with its own closed-loop .ac of the channel at 100 pA. The model's bandwidth is 1.6 % to 2.7 % above the channel's at the five corners. `make model-sweep` runs the model and the extracted channel at ten levels from 20 pA to 20 nA at each corner, outside CI, into build/model/. At all 50 levels bandwidth agrees within 4.2 %, gain within 3.8 %, overshoot within 0.5 points and contrast noise within 1.9 %. On the core before the retune and the redraw the same sweep agreed within 0.2 % on bandwidth, and the model now reads the gain about 3.3 % low at every level, which we have not traced yet. The datasheet's Model section gives the equations, the parameters and what the model leaves out.
+model/receptor.py writes the loop as Kirchhoff's current law at pd, vf and vo, with the phase-lead capacitor between vf and pd, the dark current at every level, the follower as one pole, and the noise of the light and dark currents, the feedback transistor and the amplifier. model/extract.py takes every parameter from open-loop runs of the extracted core at the corner and light level: two DC sweeps of the feedback transistor with pd held and vf forced, three .ac runs that drive one of pd, vf and vo with the other two held, and a .noise run with pd fed by a noiseless current. The model bench (`python3 -m model.bench`, a command bench of signoff/golar.toml) runs them at 100 pA and 20 pA with its own closed-loop .ac of the extracted core at 100 pA, without the detector. The model's bandwidth is 1.6 % to 2.7 % above the core's at the five corners. `make model-sweep` runs the model and the extracted core at ten levels from 20 pA to 20 nA at each corner, outside CI, into build/model/. At all 50 levels bandwidth agrees within 4.2 %, gain within 3.8 %, overshoot within 0.5 points and contrast noise within 1.9 %. On the core before the retune and the redraw the same sweep agreed within 0.2 % on bandwidth, and the model now reads the gain about 3.3 % low at every level, which we have not traced yet. The datasheet's Model section gives the equations, the parameters and what the model leaves out.
 
 ### Crossings
 
-Each bench is also run once, outside CI, at ten crossings of process, supply, temperature and capacitor corner that the five corners leave out (slow at 1.98 V, fast at 1.62 V, fast transistors with capacitors high and slow with capacitors low at both temperatures, and sf and fs at typical conditions). `make crossings` runs them on the extracted core, writes the full table to doc/crossings.md and the summary below, and compares every figure with the worst of the five CI corners in signoff's own table, so `make signoff` must have run first. A figure nearer its limit than any CI corner is listed here.
+Each bench is also run once, outside CI, at ten crossings of process, supply, temperature and capacitor corner that the five corners leave out (slow at 1.98 V, fast at 1.62 V, fast transistors with capacitors high and slow with capacitors low at both temperatures, and sf and fs at typical conditions). `make crossings` runs them on the channel with the extracted core and the schematic detector, writes the full table to doc/crossings.md and the summary below, and compares every figure with the worst of the five CI corners in signoff's own table, so `make signoff` must have run first. A figure nearer its limit than any CI corner is listed here.
 
 <!-- crossings: generated by make crossings (crossings/run.py); do not edit -->
-Every bench of crossings/golar_crossings.toml at each of its crossing corners on golar_core, extracted by Magic, judged by `signoff sim`: 110 runs, 0 missed rows, 0 failed runs.
+Every bench of crossings/golar_crossings.toml at each of its crossing corners on golar_core, extracted by Magic; golar_comparators as schematic; golar_latches as schematic, judged by `signoff sim`: 180 runs, 0 missed rows, 0 failed runs.
 
 Figures nearer their limit than the worst of the CI corners (signoff's table, build/signoff/golar/spec/table.md):
 
 | Row | Crossing | Figure | Margin | Worst at the CI corners | Where | Margin there |
 |---|---|---|---|---|---|---|
 | bandwidth | sf | 818.8 Hz | 318.8 Hz | 825.5 Hz | ss_cold | 325.5 Hz |
-| overshoot_100p | ss_cold_cap_low | 15.39 % | 9.605 points | 15.38 % | ff_cold | 9.620 points |
+| overshoot_100p | ss_cold_cap_low | 15.40 % | 9.604 points | 15.38 % | ff_cold | 9.618 points |
 | range | ff_hot_low_vdd | 275.1 mV | 75.10 mV | 278.0 mV | ff_hot | 78.00 mV |
 | range | sf | 273.5 mV | 73.53 mV | 278.0 mV | ff_hot | 78.00 mV |
-| stability | ss_cold_cap_low | 53.72 deg | 38.72 deg | 53.84 deg | ff_cold | 38.84 deg |
-| startup | sf | 3.332 ms | 46.67 ms | 2.917 ms | ss_cold | 47.08 ms |
-| overshoot_100p_down | ff_cold_low_vdd | 16.48 % | 8.524 points | 16.43 % | ff_cold | 8.566 points |
-| overshoot_100p_down | ss_cold_cap_low | 16.59 % | 8.415 points | 16.43 % | ff_cold | 8.566 points |
+| stability | ss_cold_cap_low | 53.73 deg | 38.73 deg | 53.84 deg | ff_cold | 38.84 deg |
+| startup | sf | 3.330 ms | 46.67 ms | 2.906 ms | ss_cold | 47.09 ms |
+| overshoot_100p_down | ff_cold_low_vdd | 16.47 % | 8.526 points | 16.43 % | ff_cold | 8.568 points |
+| overshoot_100p_down | ss_cold_cap_low | 16.58 % | 8.417 points | 16.43 % | ff_cold | 8.568 points |
 | model_bandwidth_100p | sf | 832.3 Hz | 332.3 Hz | 837.4 Hz | ss_cold | 337.4 Hz |
 | adapt | sf | 2.438 mV | 2.562 mV | 2.351 mV | tt | 2.649 mV |
 | adapt | ss_cold_high_vdd | 2.352 mV | 2.648 mV | 2.351 mV | tt | 2.649 mV |
+| threshold_on | ff_hot_low_vdd | 19.06 % | 9.062 points | 19.41 % | ss_hot | 9.414 points |
+| threshold_on | ss_hot_cap_low | 19.06 % | 9.062 points | 19.41 % | ss_hot | 9.414 points |
+| threshold_off | fs | 19.41 % | 9.414 points | 19.77 % | tt | 9.766 points |
 
-Rows held at some corners only are not compared: function_tt, supply.
+Rows held at some corners only are not compared: function_tt, supply, events_tt.
 <!-- end of crossings -->
 
 ## Running it
@@ -194,7 +270,7 @@ make layout      # draw the core in Magic into build/layout/golar_core.gds
 make signoff     # signoff run on every configuration in signoff/, as CI does, then each one's verdict
 make results     # the README's results table, from what make signoff left in build/signoff/
 make crossings   # every bench once at each crossing, outside CI, into doc/crossings.md and the README
-make model-sweep # the model and the extracted channel from 20 pA to 20 nA at each corner, into build/model/
+make model-sweep # the model and the extracted core from 20 pA to 20 nA at each corner, into build/model/
 make datasheet   # the datasheet's curves, its row table and the README's results, after make signoff and make model-sweep
 make plot-layout # the layout picture, with $PYTHON_EXE (KLayout's Python module)
 ```
@@ -207,19 +283,19 @@ The long targets print one line per finished run (bench, corner, ok or failed, s
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/golar.toml | models | every row of the specification and the project's own rows, on benches of the whole channel around the extracted core and on the model bench; the faults lead_cap_to_ground and amplifier_bias_quarter |
-| signoff/golar_core.toml | analog | the drawn core alone: DRC, LVS, extraction, the gain row and the shield and pin rows of layout/shield.py; the fault cascode_gate_on_mirror_bus |
+| signoff/golar.toml | models | every row of the specification and the project's own rows, on benches of the whole channel (extracted core, schematic comparators and latches), the adapt bench and the model bench; the faults lead_cap_to_ground, amplifier_bias_quarter and on_ratio_on_wrong_side |
+| signoff/golar_core.toml | analog | the drawn core alone: DRC, LVS, extraction, the gain row on benches/gain_core.sp without the detector, and the shield and pin rows of layout/shield.py; the fault cascode_gate_on_mirror_bus |
 
-The three planted faults are patches in tests/faults/. lead_cap_to_ground moves both Clead units' bottom plates from pd to vss in the schematic and in the MIM field alike, so the core is drawn again and still matches, and the function row must fail on the extracted circuit. amplifier_bias_quarter draws the amplifier's bias mirror device 2 um wide instead of 8 um, in the schematic and the Magic script alike, and the model's bandwidth row must fail (232 to 407 Hz, since the amplifier's gm falls to a quarter). cascode_gate_on_mirror_bus drops the amplifier cascode's gate onto the mirror gate bus in the layout script only, and LVS must fail.
+The four planted faults are patches in tests/faults/. lead_cap_to_ground moves both Clead units' bottom plates from pd to vss in the schematic and in the MIM field alike, so the core is drawn again and still matches, and the function row must fail on the extracted circuit. amplifier_bias_quarter draws the amplifier's bias mirror device 2 um wide instead of 8 um, in the schematic and the Magic script alike, and the model's bandwidth row must fail (232 to 407 Hz, since the amplifier's gm falls to a quarter). cascode_gate_on_mirror_bus drops the amplifier cascode's gate onto the mirror gate bus in the layout script only, and LVS must fail. on_ratio_on_wrong_side swaps the gate nets of the ON comparator's input pair, so the three-unit side sits on ref and on answers a fall of light instead of a rise. The events_tt row must fail, and it reads 3 wrong outputs at tt (`signoff run signoff/golar.toml`). The detector is not drawn yet, so this fault is planted in the schematic alone and has no build step.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a block, and golar_core |
+| spice/ | one subcircuit a block, golar_core, the detector's golar_comparators and golar_latches, and golar_channel |
 | layout/ | the Magic script of the core (golar_core.tcl, MIM field and transistors), the shield and pin check (shield.py) and the picture script |
-| benches/ | the ngspice testbenches and the bench photodiode |
-| measure/ | the measurement scripts that benches run after ngspice (tail fit, -3 dB search, noise integral, Tian loop gain, start-up time) |
+| benches/ | the ngspice testbenches of the channel and of the core alone, and the bench photodiode |
+| measure/ | the measurement scripts that benches run after ngspice (tail fit, -3 dB search, noise integral, Tian loop gain, start-up time, logic windows of the detector benches) |
 | model/ | the receptor model, its parameter runs on the extracted core, the model bench and the light sweep |
 | datasheet/ | the scripts that draw the datasheet's curves and fill its row table |
 | crossings/ | the crossing corners and the script that runs and judges them |
@@ -229,4 +305,4 @@ The three planted faults are patches in tests/faults/. lead_cap_to_ground moves 
 
 ## Status
 
-The core is drawn again under its light shield, with a prBoundary and pins, the reference follower and the adapt switch. It is DRC clean and LVS matched, and the whole channel meets every row of the specification, the project's own rows and every goal on the extracted core at five corners, and every row at the ten crossings outside CI. All three planted faults are caught, and `signoff run` ends in SIGNOFF PASS on both configurations. signoff/pending lists the change detector (the comparator pair, the event latches and golar_channel), which is not built yet.
+The core is drawn under its light shield, with a prBoundary and pins, the reference follower and the adapt switch, and it is DRC clean and LVS matched. The change detector is built as schematics (golar_comparators and golar_latches) and joined to the core in golar_channel. On the extracted core with the schematic detector, the channel meets every row of the specification, the project's own rows and every goal at five corners. All four planted faults are caught, and `signoff run` ends in SIGNOFF PASS on both configurations. signoff/pending holds only detector_layout, because the comparators and latches are not drawn yet. Their Magic script, a configuration of kind analog with a row on the drawn block, and a layout fault will come with the drawing.

@@ -1,8 +1,8 @@
 # GOLAR datasheet
 
-GOLAR is one channel of a continuous-time adaptive logarithmic photoreceptor for SKY130, built from 1.8 V devices. It turns the current of an n-well photodiode into a voltage that moves about 1 V per decade of light on short time scales, while an expansive element pulls the operating point back to its adapted level on long ones. The output therefore carries changes of contrast and forgets the mean light, which suits a microcontroller that watches the output and wakes when the light changes.
+GOLAR is one channel of a light-change detector for SKY130, built from 1.8 V devices. An adaptive logarithmic photoreceptor turns the current of an n-well photodiode into a voltage that moves about 1 V per decade of light on short time scales, while an expansive element pulls the operating point back to its adapted level on long ones. A change detector compares that output with the receptor's adapted level. It raises on when the light has risen by about 20 % and off when it has fallen by about as much, and holds the output until adapt is raised. The channel serves as a wake line for a microcontroller, which sleeps until on or off rises and then raises adapt to re-arm it at the present light.
 
-The circuit is the adaptive receptor of Delbruck's thesis (Investigations of Analog VLSI Visual Transduction and Motion Processing, chapter 2). The feedback transistor holds the photodiode node, a cascoded amplifier drives the capacitive divider, and the divider's ratio sets the gain. The expansive element across the upper capacitor adapts the output, and a source follower buffers it. A second, equal follower copies vf to ref, so out - ref is the change of light on the short time scale, and an adapt input shorts the element to take the present light as adapted. These are the receptor's side of the change detector that will make the channel a wake line.
+The receptor is the adaptive circuit of Delbruck's thesis (Investigations of Analog VLSI Visual Transduction and Motion Processing, chapter 2). The feedback transistor holds the photodiode node, a cascoded amplifier drives the capacitive divider, and the divider's ratio sets the gain. The expansive element across the upper capacitor adapts the output, and a source follower buffers it. A second, equal follower copies vf to ref, so out - ref is the change of light on the short time scale and returns to zero as the receptor adapts. Two comparators watch out - ref, one for each direction, and each sets a latch that drives its pin. The first event blanks the other polarity. adapt shorts the element to take the present light as adapted, and clears both latches.
 
 ## Block diagram
 
@@ -22,10 +22,16 @@ The circuit is the adaptive receptor of Delbruck's thesis (Investigations of Ana
                            +-- [adapt switch] -----------+   (same well, closed while adapt is high)
                            +----> [reference follower] ----> ref
 
- iref ---> [bias: nfet mirror] ---> amplifier bias, cascode gate, ibias (both follower sinks)
+ iref ---> [bias: nfet mirror] ---> amplifier bias, cascode gate, ibias (both follower sinks, comparator bias)
+
+ out, ref --+--> [ON comparator:  out - ref > n VT ln 9 ] --> [on latch ] --> on
+            |                                                   |     ^
+            |                                                   v     |   blanking
+            +--> [OFF comparator: ref - out > n VT ln 15] --> [off latch] --> off
+ adapt ---> adapt switch in the core, and clears both latches
 ```
 
-C2 and C1 are 1 and 12 MIM units of 10 x 10 um, Clead is two units of 8.66 x 8.66 um, and Cload is 6 units. With the loop closed, pd is held and vf moves by about 80 mV per decade of current, the feedback transistor's subthreshold swing. The divider multiplies that by about (C1 + C2 + Clead)/C2 at vo. Clead, from vf to pd, adds a zero that tracks the light and damps the dim levels.
+C2 and C1 are 1 and 12 MIM units of 10 x 10 um, Clead is two units of 8.66 x 8.66 um, and Cload is 6 units. With the loop closed, pd is held and vf moves by about 80 mV per decade of current, the feedback transistor's subthreshold swing. The divider multiplies that by about (C1 + C2 + Clead)/C2 at vo. Clead, from vf to pd, adds a zero that tracks the light and damps the dim levels. The comparators and latches are described under Change detector.
 
 ## Pins
 
@@ -33,15 +39,17 @@ C2 and C1 are 1 and 12 MIM units of 10 x 10 um, Clead is two units of 8.66 x 8.6
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | ground and substrate, every tap of the core |
-| iref | input | bias current into the pin, 5 nA, mirrored to the amplifier and both follower sinks |
+| iref | input | bias current into the pin, 5 nA, mirrored to the amplifier, both follower sinks and the comparator bias |
 | pd | analog | photodiode node, with the feedback transistor's source and Clead on it. The photodiode's n-well connects here. |
 | pd_amp | input | amplifier gate. Join it to pd at the photodiode. |
 | out | output | follower output, about 1 V per decade of light |
-| ref | output | vf through the reference follower; out - ref is zero once the receptor has adapted |
-| ibias | output | the mirror's gate line, 5 nA per 5/4 nfet, for the change detector's bias |
-| adapt | input | logic, active high: shorts vo to vf. Hold it 5 ms, and raise it once after power-up when the receptor has started. |
+| on | output | logic, active high, rail to rail: set when the light steps up by more than the ON threshold, and held until adapt |
+| off | output | logic, active high, rail to rail: set when the light steps down by more than the OFF threshold, and held until adapt |
+| adapt | input | logic, active high: shorts vo to vf, and clears both latches and holds them clear. Hold it 5 ms, and raise it once after power-up when the receptor has started. |
 
-Every pin is a shape on met3 or met4 at the core's prBoundary: pd and pd_amp side by side on the north edge, which faces the photodiode, out and ref together at the south-west corner, iref, ibias and adapt on the west edge, and vdd and vss as met4 straps along the north and south edges. vf and vo are internal nets, labelled in the layout so that benches can probe them. The loop is cut at the core's boundary on purpose: every bench joins pd and pd_amp at the photodiode, except the stability bench, which places its loop-gain probe between them.
+These are the pins of golar_channel. Two more nets join the core to the detector and are pins of the drawn core: ref, which is vf through the reference follower, and ibias, the mirror's gate line at 5 nA per 5/4 nfet, which biases the comparators.
+
+The core's pins are shapes on met3 or met4 at its prBoundary: pd and pd_amp side by side on the north edge, which faces the photodiode, out and ref together at the south-west corner, iref, ibias and adapt on the west edge, and vdd and vss as met4 straps along the north and south edges. vf and vo are internal nets, labelled in the layout so that benches can probe them. The comparators and latches are not drawn yet, so on and off have no placement. The loop is cut at the core's boundary on purpose: every bench joins pd and pd_amp at the photodiode, except the stability bench, which places its loop-gain probe between them.
 
 ## Operating conditions
 
@@ -52,7 +60,8 @@ Every pin is a shape on met3 or met4 at the core's prBoundary: pd and pd_amp sid
 | Bias current into iref | 5 nA, from a bench source with 10 GOhm and 0.1 pF at the pin |
 | Photodiode (bench model) | 1 pF, the light current and the dark current of the kit's n-well photodiode law for 110 x 110 um (0.7 pA at 27 C, 180 pA at 70 C), each with its shot noise |
 | Light | 20 pA to 20 nA of photocurrent above dark |
-| Output load | 0.5 pF |
+| Output load | 0.5 pF on out, 1 pF on on and off |
+| adapt drive | a logic source through 1 kOhm with 1 us edges |
 
 Every figure is simulated at five corners, and the mismatch rows add 30 fixed-seed samples at tt and, where the row says so, at ss_hot, ss_cold or ff_cold.
 
@@ -66,36 +75,47 @@ Every figure is simulated at five corners, and the mismatch rows add 30 fixed-se
 
 ## Performance
 
-The first table holds every row of the whole channel, simulated on the core as extracted by Magic around the bench photodiode. Rows with the model as their source are figures of the Python model, whose parameters come from open-loop runs of the same extracted core (see Model). The second holds the row that the drawn core is held to on its own, next to its DRC and LVS. Typical is the tt figure, or the range of tt figures where a bench prints several (one per light level or step, or one per mismatch sample). Worst is the figure nearest its limit, and Where is its corner or sample. Margin is the distance of the worst figure from its limit, in the limit's own unit (points for a row in percent, degrees for phase). Status is signoff's own verdict, and a row that has no figure yet is listed with "no figure".
+The first table holds every row of the whole channel, simulated on the core as extracted by Magic around the bench photodiode, with the comparators and latches as schematics with estimated wire loads. Every receptor bench runs the channel with adapt low and 1 pF on on and off, so the receptor rows are judged with the detector attached. The adapt bench and the model bench run the core alone. Rows with the model as their source are figures of the Python model, whose parameters come from open-loop runs of the same extracted core (see Model). The second holds the row that the drawn core is held to on its own, next to its DRC and LVS. Typical is the tt figure, or the range of tt figures where a bench prints several (one per light level or step, or one per mismatch sample). Worst is the figure nearest its limit, and Where is its corner or sample. Margin is the distance of the worst figure from its limit, in the limit's own unit (points for a row in percent, degrees for phase). Status is signoff's own verdict, and a row that has no figure yet is listed with "no figure".
 
 <!-- rows: generated by make datasheet from signoff run; do not edit -->
 | Row | What it is | Limit | Unit | Typical | Worst | Where | Margin | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| function_tt | Whole channel adapts and responds from 20 pA to 20 nA, per decade of diode current, typical | 0.5 to 1.5 | V/dec | 0.785 to 1.04 | 0.785 | tt | 0.285 V/dec | extracted layout | met |
-| function | Whole channel adapts and responds from 20 pA to 20 nA, per decade of diode current | 0.5 to 1.5 | V/dec | 0.785 to 1.04 | 0.710 | ss_cold | 0.210 V/dec | extracted layout | met |
-| gain | Transient gain at 1 nA per decade of light, extracted layout | 0.5 to 1.5 | V/dec | 1.03 to 1.04 | 0.938 | ss_cold | 0.438 V/dec | extracted layout | met |
-| gain_mismatch | Transient gain at 1 nA per decade of light, mismatch | 0.5 to 1.5 | V/dec | 1.03 to 1.04 | 1.04 | tt sample 9 | 0.460 V/dec | extracted layout | met |
-| bandwidth | Small-signal -3 dB bandwidth at 100 pA, extracted layout | 500 or more | Hz | 828 | 825 | ss_cold | 325 Hz | extracted layout | met |
-| overshoot_100p | Overshoot on a +20 % step at 100 pA | 25 or less | % | 13.4 | 15.4 | ff_cold | 9.62 points | extracted layout | met |
-| overshoot_20n | Overshoot on a +20 % step at 20 nA | 25 or less | % | 0 | 0 | tt | 25.0 points | extracted layout | met |
-| noise | RMS contrast noise, 1 Hz to 10 kHz, at 100 pA | 1 or less | % | 0.375 | 0.781 | ff_hot | 0.219 points | extracted layout | met |
-| range | Adapted output distance from either rail, 20 pA to 20 nA | 200 or more | mV | 301 to 1293 | 278 | ff_hot | 78.0 mV | extracted layout | met |
-| supply | Supply current with the bench bias, typical | 1000 or less | nA | 53.0 | 53.0 | tt | 947 nA | extracted layout | met |
-| stability | Receptor loop phase margin at 20 pA, 100 pA, 1 nA and 20 nA | 15 or more | deg | 56.2 to 89.6 | 53.8 | ff_cold | 38.8 deg | extracted layout | met |
-| startup | Time from a supply ramp until the channel is in its operating window, at 20 pA and 20 nA | 50 or less | ms | 0.687 to 2.28 | 2.92 | ss_cold | 47.1 ms | extracted layout | met |
+| function_tt | Whole channel adapts and responds from 20 pA to 20 nA, per decade of diode current, typical | 0.5 to 1.5 | V/dec | 0.785 to 1.04 | 0.785 | tt | 0.285 V/dec | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| function | Whole channel adapts and responds from 20 pA to 20 nA, per decade of diode current | 0.5 to 1.5 | V/dec | 0.785 to 1.04 | 0.710 | ss_cold | 0.210 V/dec | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| gain | Transient gain at 1 nA per decade of light, extracted layout | 0.5 to 1.5 | V/dec | 1.03 to 1.04 | 0.938 | ss_cold | 0.438 V/dec | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| gain_mismatch | Transient gain at 1 nA per decade of light, mismatch | 0.5 to 1.5 | V/dec | 1.03 to 1.04 | 1.04 | tt sample 9 | 0.460 V/dec | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| bandwidth | Small-signal -3 dB bandwidth at 100 pA, extracted layout | 500 or more | Hz | 828 | 825 | ss_cold | 325 Hz | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| overshoot_100p | Overshoot on a +20 % step at 100 pA | 25 or less | % | 13.4 | 15.4 | ff_cold | 9.62 points | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| overshoot_20n | Overshoot on a +20 % step at 20 nA | 25 or less | % | 0 | 0 | tt | 25.0 points | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| noise | RMS contrast noise, 1 Hz to 10 kHz, at 100 pA | 1 or less | % | 0.375 | 0.781 | ff_hot | 0.219 points | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| range | Adapted output distance from either rail, 20 pA to 20 nA | 200 or more | mV | 301 to 1293 | 278 | ff_hot | 78.0 mV | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| supply | Supply current with the bench bias, typical | 1000 or less | nA | 61.3 | 61.3 | tt | 939 nA | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| stability | Receptor loop phase margin at 20 pA, 100 pA, 1 nA and 20 nA | 15 or more | deg | 56.2 to 89.6 | 53.8 | ff_cold | 38.8 deg | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| startup | Time from a supply ramp until the channel is in its operating window, at 20 pA and 20 nA | 50 or less | ms | 0.695 to 2.28 | 2.91 | ss_cold | 47.1 ms | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
 | model_bandwidth | Model bandwidth at 100 pA against the extracted transistors | -20 to 20 | % | 1.82 | 2.66 | ff_hot | 17.3 points | model against extracted layout | met |
-| overshoot_100p_down | Overshoot on a -20 % step at 100 pA | 25 or less | % | 14.4 | 16.4 | ff_cold | 8.57 points | extracted layout | met |
-| overshoot_20n_down | Overshoot on a -20 % step at 20 nA | 25 or less | % | 0 | 0.328 | ff_hot | 24.7 points | extracted layout | met |
-| bandwidth_mismatch | Small-signal -3 dB bandwidth at 100 pA, mismatch | 500 or more | Hz | 807 to 860 | 807 | tt sample 25 | 307 Hz | extracted layout | met |
-| bandwidth_mismatch_ss_hot | Small-signal -3 dB bandwidth at 100 pA, mismatch at ss_hot | 500 or more | Hz | no tt run | 961 | ss_hot sample 25 | 461 Hz | extracted layout | met |
-| bandwidth_mismatch_ss_cold | Small-signal -3 dB bandwidth at 100 pA, mismatch at ss_cold | 500 or more | Hz | no tt run | 803 | ss_cold sample 25 | 303 Hz | extracted layout | met |
-| overshoot_100p_down_mismatch_ff_cold | Overshoot on a -20 % step at 100 pA, mismatch at ff_cold | 25 or less | % | no tt run | 16.5 | ff_cold sample 22 | 8.50 points | extracted layout | met |
-| overshoot_100p_mismatch | Overshoot on a +20 % step at 100 pA, mismatch | 25 or less | % | 13.3 to 13.6 | 13.6 | tt sample 11 | 11.4 points | extracted layout | met |
-| overshoot_100p_down_mismatch | Overshoot on a -20 % step at 100 pA, mismatch | 25 or less | % | 14.3 to 14.5 | 14.5 | tt sample 22 | 10.5 points | extracted layout | met |
+| overshoot_100p_down | Overshoot on a -20 % step at 100 pA | 25 or less | % | 14.4 | 16.4 | ff_cold | 8.57 points | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| overshoot_20n_down | Overshoot on a -20 % step at 20 nA | 25 or less | % | 0 | 0.329 | ff_hot | 24.7 points | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| bandwidth_mismatch | Small-signal -3 dB bandwidth at 100 pA, mismatch | 500 or more | Hz | 807 to 860 | 807 | tt sample 25 | 307 Hz | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| bandwidth_mismatch_ss_hot | Small-signal -3 dB bandwidth at 100 pA, mismatch at ss_hot | 500 or more | Hz | no tt run | 961 | ss_hot sample 25 | 461 Hz | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| bandwidth_mismatch_ss_cold | Small-signal -3 dB bandwidth at 100 pA, mismatch at ss_cold | 500 or more | Hz | no tt run | 803 | ss_cold sample 25 | 303 Hz | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| overshoot_100p_down_mismatch_ff_cold | Overshoot on a -20 % step at 100 pA, mismatch at ff_cold | 25 or less | % | no tt run | 16.5 | ff_cold sample 24 | 8.50 points | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| overshoot_100p_mismatch | Overshoot on a +20 % step at 100 pA, mismatch | 25 or less | % | 13.3 to 13.6 | 13.6 | tt sample 11 | 11.4 points | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| overshoot_100p_down_mismatch | Overshoot on a -20 % step at 100 pA, mismatch | 25 or less | % | 14.3 to 14.5 | 14.5 | tt sample 22 | 10.5 points | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
 | model_bandwidth_100p | Model bandwidth at 100 pA | 500 or more | Hz | 841 | 837 | ss_cold | 337 Hz | model, from the extracted layout | met |
 | model_overshoot_20p | Model overshoot on a +20 % step at 20 pA | 25 or less | % | 5.85 | 13.0 | ff_hot | 12.0 points | model, from the extracted layout | met |
 | model_overshoot_20p_down | Model overshoot on a -20 % step at 20 pA | 25 or less | % | 3.17 | 13.3 | ff_hot | 11.7 points | model, from the extracted layout | met |
 | adapt | out - ref 1 ms after a 5 ms adapt pulse, from power-up, at 20 pA and 20 nA | 5 or less | mV | 0.774 to 2.35 | 2.35 | tt | 2.65 mV | extracted layout | met |
+| events_tt | +-40 % pulses raise the right output until adapt, +-5 % raise nothing, at 1 nA and 20 nA, typical | 0 or less |  | 0 | 0 | tt | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| events | +-40 % pulses raise the right output until adapt, +-5 % raise nothing, at 1 nA and 20 nA | 0 or less |  | 0 | 0 | tt | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| threshold_on | Smallest light step that raises on, at 1 nA and 20 nA | 10 to 35 | % | 19.8 to 20.5 | 19.4 | ss_hot | 9.41 points | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| threshold_off | Smallest light step down that raises off, in magnitude, at 1 nA and 20 nA | 10 to 35 | % | 19.8 to 20.5 | 19.8 | tt | 9.77 points | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| threshold_on_mismatch | Smallest light step that raises on, at 1 nA and 20 nA, mismatch | 10 to 35 | % | 18.0 to 22.6 | 18.0 | tt sample 20 | 8.01 points | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| threshold_off_mismatch | Smallest light step down that raises off, in magnitude, at 1 nA and 20 nA, mismatch | 10 to 35 | % | 18.0 to 22.2 | 18.0 | tt sample 6 | 8.01 points | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| ramp | A +-40 % change of light over 5 ms at 1 nA raises the right output | 0 or less |  | 0 | 0 | tt | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| latency | Latency from a +100 % light step at 100 pA to on | 3 or less | ms | 0.216 | 0.316 | ss_hot | 2.68 ms | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| supply_step | A +-50 mV supply step with 10 us edges, at 1 nA and 20 pA, raises neither output | 0 or less |  | 0 | 0 | tt | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| detector_startup | After a 100 us supply ramp and adapt held 5 ms from 30 ms, on and off low from 40 to 100 ms, at 20 pA and 20 nA | 0 or less |  | 0 | 0 | tt | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| rearm | Adapt held 5 ms clears on after a +40 % step at 1 nA, and neither output rises in the 100 ms after | 0 or less |  | 0 | 0 | tt | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
 
 From `signoff run signoff/golar.toml`.
 
@@ -110,6 +130,38 @@ From `signoff run signoff/golar_core.toml`.
 <!-- end of rows -->
 
 Light levels count photocurrent above dark. When hot, the dark current dilutes a light step, so the gain per decade of light at 1 nA is lower than the gain per decade of diode current.
+
+## Change detector
+
+ref follows vf, so out - ref carries the change of light since the receptor last adapted. Each comparator is a pfet input pair of 12/0.5 units with its n-well on its tail, an nfet mirror load of 3:1, a gain stage referenced to vss and an inverter. The ON pair has three units on out and one on ref, and the OFF pair five on ref and one on out, so ON trips at out - ref = n VT ln 9 and OFF at ref - out = n VT ln 15. With n about 1.4 that is about +78 mV and -96 mV at tt. The receptor's gain per decade is proportional to VT too, so the threshold in contrast holds over temperature without trim.
+
+Each comparator sets a latch. The latch drives its pin high, rail to rail, and blanks the other latch until adapt is raised, so the first event wins. While adapt is high, both latches are cleared and held clear, and the adapt switch shorts vo to vf. The set gates are closed by an inverter on adapt that trips near 0.6 V, below the 0.7 to 0.9 V at which the resets let go, so a pending event of the other polarity cannot reach its pin during adapt's rising edge.
+
+The figures below are from `signoff run signoff/golar.toml` at the five corners, on the extracted core with the comparators and latches as schematics.
+
+| Quantity | Condition | Figure |
+|---|---|---|
+| ON threshold | smallest step of light up that raises on, at 1 nA and 20 nA | 19.4 to 23.6 % |
+| OFF threshold | smallest step of light down that raises off, in magnitude, at 1 nA and 20 nA | 19.8 to 24.0 % |
+| ON threshold, mismatch | 30 fixed-seed samples at tt | 18.0 to 22.6 % |
+| OFF threshold, mismatch | 30 fixed-seed samples at tt | 18.0 to 22.2 % |
+| Latency | +100 % step at 100 pA, to on at half the supply | 0.19 to 0.32 ms (ss_hot slowest) |
+| Clear time | adapt's rising edge to on below a tenth of the supply, printed by the rearm bench | 0.42 to 0.49 us |
+| Supply current of the channel | bench bias, tt | 61.3 nA (53.0 nA before the detector was added) |
+
+The comparators draw about 7.5 nA at rest at tt, and the 38 MOS devices of the latches leak a few pA. Each output is held to within 10 % of the right rail into 1 pF through these sequences, with no wrong output at any of the five corners:
+
+| Row | Sequence |
+|---|---|
+| events, events_tt | from the adapted state at 1 nA and 20 nA, 5 ms pulses of +5 %, -5 %, +40 % and -40 %, with adapt held 5 ms after each: the small pulses raise nothing, and each large pulse raises the right output until adapt |
+| ramp | ±40 % over 5 ms at 1 nA raises the right output |
+| supply_step | ±50 mV on vdd with 10 us edges, at 1 nA and 20 pA, raises neither output |
+| detector_startup | after a 100 us supply ramp at 20 pA and 20 nA and adapt high from 30 to 35 ms, on and off stay low from 40 to 100 ms (at every corner on came up set, because the receptor is not yet adapted and out - ref reads as a rise, and adapt cleared it) |
+| rearm | after a +40 % step at 1 nA raises on, adapt high from 15 to 20 ms clears it, and neither output rises in the 100 ms after |
+
+To use the channel, a microcontroller waits after power-up until the receptor has started (30 ms in the benches) and raises adapt once for 5 ms, because the latches can come up in either state. It then sleeps with a wake on the rising edge of on or off. After waking it reads the two pins to learn which way the light changed, and raises adapt for 5 ms to re-arm the channel at the present light.
+
+The receptor's adaptation is the detector's memory, so a change slower than that memory does not fire. The ramp row sets the slowest change that must fire, ±40 % over 5 ms at 1 nA. The memory depends on direction and temperature. In the detector's planning runs (not repeated on this build), a +40 % step on the retuned core kept most of its transient for seconds at tt, while a -40 % step at 70 C decayed in tens of ms through the element's junction. A darkening slower than a few tens of ms is therefore not detected when hot.
 
 ## Curves
 
@@ -131,7 +183,7 @@ Output noise density at 100 pA and tt. Generated by `make datasheet` from the mo
 
 ![golar_core as drawn, 138.8 x 98.8 um](golar_core_layout.png)
 
-The core is 138.8 x 98.8 um inside its prBoundary, under a vss plane on met5 that shields every device and the MIM field from light. The MIM field on the east is a 7 x 7 array of units with a ring of dummies, and C1, Cload and Clead are placed in point-symmetric pairs about C2. The transistors sit west of the field, the mirror devices, the follower pair and the load pair each side by side with one orientation. The picture, with the pins at the edge and a 20 um scale bar, is generated by `make plot-layout`.
+Only the core is drawn. It is 138.8 x 98.8 um inside its prBoundary, under a vss plane on met5 that shields every device and the MIM field from light. The MIM field on the east is a 7 x 7 array of units with a ring of dummies, and C1, Cload and Clead are placed in point-symmetric pairs about C2. The transistors sit west of the field, the mirror devices, the follower pair and the load pair each side by side with one orientation. The picture, with the pins at the edge and a 20 um scale bar, is generated by `make plot-layout`.
 
 ## Model
 
@@ -164,7 +216,7 @@ Every parameter comes from open-loop runs of the same extracted core at the same
 | Cpo | 0.5 fF | A' | 15.9 |
 | gel | 17 fS | af, ff | 0.84, 53 kHz |
 
-The model bench runs these at 100 pA and 20 pA and its own closed-loop .ac of the channel at 100 pA, and prints bw_error_pct, the model's bandwidth less the channel's over the channel's. `signoff run signoff/golar.toml` puts it between +1.6 % and +2.7 % at the five corners, against the 20 % allowed. The sweep over the light range (`make model-sweep`, ten levels from 20 pA to 20 nA at each corner, 50 levels, none failed) compares the model with closed-loop .ac, .noise and ±20 % step runs of the extracted core at every level: bandwidth within 4.2 %, gain within 3.8 %, overshoot within 0.5 points, contrast noise within 1.9 %. The agreement should be close, because the model is a linearization of the very netlist it is compared with. On the core before the retune and the redraw it was within 0.2 % on bandwidth and 0.05 % on gain, and the model now reads the gain about 3.3 % low at every level, which we have not traced yet. What the row tests is that three nodes and these named elements are the whole loop. The model leaves out the follower's own noise, which is why the extracted core's output noise lies above the model's near 10 kHz in the noise curve, well past the loop's roll-off, and the element's conduction during a step, which the extracted core shows as 0.5 % of overshoot on the -20 % step at 20 nA and 70 C where the model has none.
+The model bench runs these at 100 pA and 20 pA and its own closed-loop .ac of the extracted core at 100 pA, and prints bw_error_pct, the model's bandwidth less the core's over the core's. `signoff run signoff/golar.toml` puts it between +1.6 % and +2.7 % at the five corners, against the 20 % allowed. The sweep over the light range (`make model-sweep`, ten levels from 20 pA to 20 nA at each corner, 50 levels, none failed) compares the model with closed-loop .ac, .noise and ±20 % step runs of the extracted core at every level: bandwidth within 4.2 %, gain within 3.8 %, overshoot within 0.5 points, contrast noise within 1.9 %. The agreement should be close, because the model is a linearization of the very netlist it is compared with. On the core before the retune and the redraw it was within 0.2 % on bandwidth and 0.05 % on gain, and the model now reads the gain about 3.3 % low at every level, which we have not traced yet. What the row tests is that three nodes and these named elements are the whole loop. The model leaves out the follower's own noise, which is why the extracted core's output noise lies above the model's near 10 kHz in the noise curve, well past the loop's roll-off, and the element's conduction during a step, which the extracted core shows as 0.5 % of overshoot on the -20 % step at 20 nA and 70 C where the model has none.
 
 The model carries three project rows of its own: its bandwidth at 100 pA against the specification's 500 Hz (worst 837 Hz at ss_cold), and its overshoot on +20 % and -20 % steps at 20 pA against 25 %, where no transient runs in CI (worst 13.0 % and 13.3 % at ff_hot). A planted fault, amplifier_bias_quarter, draws the amplifier's bias mirror device 2 um wide instead of 8 um in both views, and the model's bandwidth falls to 232 to 407 Hz at the five corners.
 
@@ -172,9 +224,11 @@ The model carries three project rows of its own: its bandwidth at 100 pA against
 
 - There is no drawn photodiode. The benches use a bench model with an ideal 1 pF, and take only the dark current law from the kit's photodiode device.
 - There is no bias generator. The 5 nA at iref comes from an ideal bench source, so the channel's spread with a real reference is not simulated.
-- Mismatch is the kit's statistical device model on the extracted netlist, run only on the mismatch rows (the transient gain at 1 nA at tt, the bandwidth at 100 pA at tt, ss_hot and ss_cold, and the overshoot at 100 pA at tt and ff_cold). Gradients across the die are not modelled.
+- Mismatch is the kit's statistical device model on the extracted core and the detector's schematics, run only on the mismatch rows (the transient gain at 1 nA at tt, the bandwidth at 100 pA at tt, ss_hot and ss_cold, the overshoot at 100 pA at tt and ff_cold, and the detector's thresholds at tt). Gradients across the die are not modelled.
+- The comparators and latches are schematics with estimated wire loads of 1 to 5 fF a node. They are not drawn, so their real wiring is not simulated.
+- The power-up state of a latch in simulation is not fully trusted. ngspice can hold a latch at its balance point through a supply ramp. The channel benches set `.option chgtol=1e-17` against it, and the comparators keep both set inputs low during the ramp (design notes, The supply bench drew 11.8 uA). A stress run of the latches alone with set_on held at vdd through the ramp still froze a few mismatch samples. In use, the adapt pulse after power-up clears both latches.
 - Magic's extraction is capacitance only, with no wire resistance. It also counts met4 over each MIM unit's bottom plate, about 9.5 fF a unit, which errs on the slow side (design notes, The bandwidth margin shrank on the extracted core).
-- ngspice has no device noise in transient simulation. The noise row and the noise curve are small-signal .noise results at an operating point, and the step and start-up waveforms are noiseless.
+- ngspice has no device noise in transient simulation. The noise row and the noise curve are small-signal .noise results at an operating point, and the step, start-up and detector waveforms are noiseless. Chatter of a comparator at its threshold is therefore not simulated. The latch keeps the first edge by design, so chatter cannot toggle an output, but the spread of the threshold with noise is not in the figures.
 - The adaptation time constant is not specified. It depends on the expansive element's leakage, and the benches set the simulator's gmin to 1e-15 S so that gmin does not set it.
-- The supply current is specified at tt only, with the bench bias. Supply rejection and substrate coupling are not simulated.
+- The supply current is specified at tt only, with the bench bias. Supply rejection is simulated only as the ±50 mV step of the supply_step row, and substrate coupling is not simulated.
 - CI runs the five corners. Ten more crossings of process, supply, temperature and capacitor corner were run once outside CI, and their table is in Crossing runs.
