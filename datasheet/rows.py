@@ -264,7 +264,7 @@ def source_text(config, spec, netlists):
         base = "schematic"
     elif "schematic" not in netlists:
         base = "extracted layout"
-    elif getattr(config, "schematic_cells", None):
+    elif config.schematic_cells:
         base = f"extracted layout, with {' and '.join(config.schematic_cells)} as schematic"
     else:
         base = "schematic"

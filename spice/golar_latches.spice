@@ -12,7 +12,7 @@ XMon_set_n on_stack_n set_on on_stack_e vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.1
 XMon_enable_n on_stack_e adapt_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum, holds on_qb low once on_q is high
 XMon_hold_n on_qb on_q vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Every pfet is 0.84/0.25. At L = 0.15 the pfet_01v8 leaks about 0.1 nA a device at tt,
+* Logic pfets are 0.84/0.25 unless noted. At L = 0.15 the pfet_01v8 leaks about 0.1 nA a device at tt,
 * and the block drew 0.96 nA at rest at tt and 83 nA at ff_hot, against under 5 pA and
 * 42 pA now. 0.84 um is twice the nfet for the hole mobility, as nothing here is ratioed.
 XMon_set_p on_stack_p set_on vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -131,3 +131,11 @@ def test_decks_run_one_thread_with_low_gmin(path):
     assert re.search(r"^\s*set num_threads=1\s*$", text, re.MULTILINE)
     assert re.search(r"^\.option gmin=1e-15\s*$", text, re.MULTILINE)
     assert text.startswith("* GOLAR ")
+
+
+# The latch nodes hold about 1 fC, under ngspice's default chgtol, so a deck without the
+# tighter tolerance can leave a latch at its balance point or flip it inside one step.
+@pytest.mark.parametrize("path", [deck for deck in DECKS if deck.name not in CORE_DECKS], ids=lambda path: path.name)
+def test_channel_decks_count_the_latch_charge(path):
+    assert re.search(r"^\.option chgtol=1e-17\s*$", path.read_text(), re.MULTILINE)
+

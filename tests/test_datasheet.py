@@ -602,7 +602,7 @@ def test_missing_step_run_fails(tmp_path, capsys):
 
 
 def test_the_model_benchs_own_figures_and_its_agreement_are_told_apart():
-    config = SimpleNamespace(has_layout=True, benches={"model": {"command": "python3 -m model.bench"},
+    config = SimpleNamespace(has_layout=True, schematic_cells=[], benches={"model": {"command": "python3 -m model.bench"},
                                                        "gain": {"deck": "benches/gain.sp"}})
     assert rows.source_text(config, {"figure": "model.bw_error_pct"}, ["configured"]) == "model against extracted layout"
     assert rows.source_text(config, {"figure": "model.bw_100p_hz"}, ["configured"]) == "model, from the extracted layout"
@@ -702,7 +702,7 @@ def test_corners_differ_in_colour_and_marker():
 
 
 def test_a_geometry_check_is_not_called_a_model():
-    config = SimpleNamespace(has_layout=True, benches={
+    config = SimpleNamespace(has_layout=True, schematic_cells=[], benches={
         "shield": {"command": "python3 layout/shield.py", "no_corners": "geometry"},
         "model": {"command": "python3 -m model.bench"}})
     assert rows.source_text(config, {"figure": "shield.uncovered_um2"}, ["configured"]) == "drawn layout, geometry"
