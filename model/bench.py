@@ -53,7 +53,9 @@ def model_level(run, corner, light_na, closed_loop):
     """Parameters and figures of the model at one level, from the open-loop runs."""
     run = level_folder(run, light_na)
     op = extract.operating_point(run, light_na)
-    extract.ngspice(run.folder, "open_loop", extract.open_loop_deck(run, light_na, op, closed_loop=closed_loop))
+    extract.ngspice(run.folder, "open_loop", extract.open_loop_deck(run, light_na, op))
+    if closed_loop:
+        extract.ngspice(run.folder, "closed_loop", extract.closed_loop_deck(run, light_na))
     parameters = extract.parameters(run, light_na, op, corner)
 
     # a record of what the figures came from, for the datasheet; nothing reads it back
@@ -68,7 +70,7 @@ def closed_loop_figures(run, parameters):
     """Gain, bandwidth and contrast noise of the extracted channel from its own .ac and .noise."""
     data = wrdata.read(run.folder / "closed_loop.txt")
     freq = np.asarray(wrdata.scale(data), dtype=float)
-    response = np.asarray(wrdata.vector(data, "v(out_c)"))
+    response = np.asarray(wrdata.vector(data, "v(out)"))
     noise = wrdata.read(run.folder / "closed_noise.txt")
     noise_freq = np.asarray(wrdata.scale(noise), dtype=float)
     onoise = np.asarray(wrdata.vector(noise, "onoise_spectrum"), dtype=float)
@@ -99,9 +101,9 @@ Xpd pd 0 light golar_photodiode
 Iref vdd iref {run.iref:.6g}
 Rref iref 0 10G
 Cref iref 0 0.1p
-Xdut vdd 0 iref pd pd out ref ibias 0 golar_core
+Xdut vdd 0 iref pd pd out ref ibias 0 0 golar_core
 Cout out 0 {run.cout:.6g}
-
+{extract.adapted("", "xdut.vo", "xdut.vf", "xdut.well")}
 .control
 set num_threads=1
 set wr_vecnames

@@ -17,6 +17,18 @@ BOLTZMANN = 1.380649e-23
 # held nodes: a 0 V source in series with 1 F keeps the operating point and shorts the node above 1 Hz
 HOLD_F = "1"
 
+# The element pair conducts nearly nothing at zero drive and its n-well floats, so with adapt low
+# the DC solution of vf and of the well rests on gmin, and ngspice's operating point failed at the
+# cold corners. Large inductors from vo and from the well to vf put the receptor in its adapted
+# state at DC (vf = vo, well on vf). They are 6e15 Ohm at 1 Hz, far above C1 and the well's
+# junctions there, so no admittance or step in these runs sees them.
+ADAPTED_H = "1e15"
+
+
+def adapted(tag, vo, vf, well):
+    """The two DC shorts of the adapted state, as deck lines."""
+    return f"Ladapted{tag} {vo} {vf} {ADAPTED_H}\nLwell{tag} {well} {vf} {ADAPTED_H}\n"
+
 # band over which each admittance is fitted as g + j omega C; it spans the loop's poles
 FIT_BAND = (10.0, 10e3)
 
@@ -33,7 +45,7 @@ NODE_NAMES = {"p": "pd", "f": "vf", "o": "vo"}
 
 SWEEP_STEP = 0.5e-3
 
-PORTS = ["vdd", "vss", "iref", "pd", "pd_amp", "out", "ref", "ibias", "adapt"]
+PORTS = ["vdd", "vss", "iref", "pd", "pd_amp", "out", "ref", "ibias", "adapt", "slow"]
 SWEEP_SPAN = 5e-3
 
 
@@ -135,9 +147,9 @@ def op_deck(run, light_na):
     """Closed loop at DC, for the operating point that every open-loop run is held at."""
     return _head(run, "GOLAR model: operating point") + f"""Vlight light 0 {light_na:.6g}
 Xpd pd 0 light golar_photodiode
-{_bias("", run)}Xdut vdd 0 iref pd pd out ref ibias 0 vf vo golar_core_probe
+{_bias("", run)}Xdut vdd 0 iref pd pd out ref ibias 0 0 vf vo golar_core_probe
 Cout out 0 {run.cout:.6g}
-
+{adapted("", "vo", "vf", "xdut.well")}
 .control
 set num_threads=1
 op
@@ -152,15 +164,16 @@ echo "dark = $&i(v.xpd.vdark)"
 """
 
 
-def open_loop_deck(run, light_na, op, closed_loop=True):
+def open_loop_deck(run, light_na, op):
     """Every open-loop run at one level, each fixture an instance of its own.
 
     Fixtures p, f and o hold all three loop nodes with 1 F to ground and drive
     one of them, which gives one column of the admittance matrix each; out of
     fixture o gives the follower. Fixture s holds pd and forces vf for the
     feedback transistor's DC sweeps. Fixture n feeds pd a noiseless current and
-    reads the short-circuit noise currents at pd and vo. Fixture c is the whole
-    channel, for the closed-loop .ac and .noise.
+    reads the short-circuit noise currents at pd and vo. The whole channel runs
+    in a deck of its own (closed_loop_deck): with every fixture in one matrix the
+    operating point failed at the cold corners, though each fixture alone converged.
     """
     vp, vf = op["pd"], op["vf"]
     current = op["light"] + op["dark"]
@@ -170,34 +183,28 @@ def open_loop_deck(run, light_na, op, closed_loop=True):
         deck += f"* drive {drive}\n"
         deck += f"Xpd_{drive} p_{drive} 0 light golar_photodiode\n"
         deck += _bias(f"_{drive}", run)
-        deck += f"Xdut_{drive} vdd 0 iref_{drive} p_{drive} p_{drive} out_{drive} ref_{drive} ibias_{drive} 0 f_{drive} o_{drive} golar_core_probe\n"
+        deck += f"Xdut_{drive} vdd 0 iref_{drive} p_{drive} p_{drive} out_{drive} ref_{drive} ibias_{drive} 0 0 f_{drive} o_{drive} golar_core_probe\n"
         deck += f"Cout_{drive} out_{drive} 0 {run.cout:.6g}\n"
+        deck += adapted(f"_{drive}", f"o_{drive}", f"f_{drive}", f"xdut_{drive}.well")
         for node in "pfo":
             deck += _hold(f"{node}_{drive}", f"{node}_{drive}", ac=1 if node == drive else 0)
         deck += "\n"
 
     deck += "* feedback transistor sweeps\n"
     deck += _bias("_s", run)
-    deck += "Xdut_s vdd 0 iref_s p_s a_s out_s ref_s ibias_s 0 f_s o_s golar_core_probe\n"
+    deck += "Xdut_s vdd 0 iref_s p_s a_s out_s ref_s ibias_s 0 0 f_s o_s golar_core_probe\n"
     deck += f"Cout_s out_s 0 {run.cout:.6g}\n"
     deck += f"Vp_s p_s 0 {vp:.9g}\nVa_s a_s 0 {vp:.9g}\nVf_s f_s 0 {vf:.9g}\n\n"
 
     deck += "* noise with pd fed by a noiseless current\n"
     deck += _bias("_n", run)
     deck += f"In_n p_n 0 dc {current:.9g} ac 1\n"
-    deck += "Xdut_n vdd 0 iref_n p_n p_n out_n ref_n ibias_n 0 f_n o_n golar_core_probe\n"
+    deck += "Xdut_n vdd 0 iref_n p_n p_n out_n ref_n ibias_n 0 0 f_n o_n golar_core_probe\n"
     deck += f"Cout_n out_n 0 {run.cout:.6g}\n"
+    deck += adapted("_n", "o_n", "f_n", "xdut_n.well")
     for node in "pfo":
         deck += _hold(f"{node}_n", f"{node}_n")
     deck += "Hp_n noise_p 0 Vp_n 1\nHo_n noise_o 0 Vo_n 1\n\n"
-
-    if closed_loop:
-        deck += "* whole channel\n"
-        deck += f"Vlight_c light_c 0 dc {light_na:.6g} ac 1\n"
-        deck += "Xpd_c p_c 0 light_c golar_photodiode\n"
-        deck += _bias("_c", run)
-        deck += "Xdut_c vdd 0 iref_c p_c p_c out_c ref_c ibias_c 0 golar_core\n"
-        deck += f"Cout_c out_c 0 {run.cout:.6g}\n\n"
 
     low, high = vf - SWEEP_SPAN, vf + SWEEP_SPAN
     low_p, high_p = vp - SWEEP_SPAN, vp + SWEEP_SPAN
@@ -209,10 +216,7 @@ set wr_singlescale
 
 ac dec 20 1 100k
 wrdata admittance.txt i(vp_p) i(vf_p) i(vo_p) i(vf_f) i(vp_f) i(vo_f) i(vo_o) i(vp_o) i(vf_o) v(out_o) v(o_o)
-"""
-    if closed_loop:
-        deck += "wrdata closed_loop.txt v(out_c) i(v.xpd_c.vlight)\n"
-    deck += f"""
+
 dc Vf_s {low:.9g} {high:.9g} {SWEEP_STEP:.9g}
 wrdata sweep_vf.txt i(vp_s)
 dc Vp_s {low_p:.9g} {high_p:.9g} {SWEEP_STEP:.9g}
@@ -224,14 +228,33 @@ wrdata noise_pd.txt onoise_spectrum
 noise v(noise_o) In_n dec 10 1 10k
 setplot previous
 wrdata noise_vo.txt onoise_spectrum
+.endc
+.end
 """
-    if closed_loop:
-        deck += """noise v(out_c) Vlight_c dec 20 1 10k
+    return deck
+
+
+def closed_loop_deck(run, light_na):
+    """The whole core with its photodiode, for the closed-loop .ac and .noise."""
+    return _head(run, "GOLAR model: closed-loop runs of the core") + f"""Vlight light 0 dc {light_na:.6g} ac 1
+Xpd pd 0 light golar_photodiode
+{_bias("", run)}Xdut vdd 0 iref pd pd out ref ibias 0 0 golar_core
+Cout out 0 {run.cout:.6g}
+{adapted("", "xdut.vo", "xdut.vf", "xdut.well")}
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+
+ac dec 20 1 100k
+wrdata closed_loop.txt v(out) i(v.xpd.vlight)
+
+noise v(out) Vlight dec 20 1 10k
 setplot previous
 wrdata closed_noise.txt onoise_spectrum
+.endc
+.end
 """
-    deck += ".endc\n.end\n"
-    return deck
 
 
 # running
@@ -246,6 +269,9 @@ def ngspice(folder, name, deck):
             ["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT
         )
     text = log.read_text(errors="replace")
+    # after source stepping ngspice falls back on a transient, whose end is no operating point
+    if re.search(r"source stepping failed", text, re.IGNORECASE):
+        raise SimulationError(f"{name}.sp: no operating point, source stepping failed")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {name}.sp: {_first_error(text)}")
     for line in text.splitlines():

@@ -179,7 +179,7 @@ def test_slope_of_an_exponential(tmp_path):
 
 NETLIST = """* extracted
 .subckt golar_core vdd vss iref pd pd_amp
-+ out ref ibias adapt
++ out ref ibias adapt slow
 X0 vf vss sky130_fd_pr__cap_mim_m3_1 l=10 w=10
 X1 vf vf vo vo sky130_fd_pr__pfet_01v8 w=0.42 l=2
 X2 pd vf vdd vss sky130_fd_pr__nfet_01v8 w=8 l=1
@@ -190,7 +190,7 @@ X2 pd vf vdd vss sky130_fd_pr__nfet_01v8 w=8 l=1
 def test_probe_brings_out_vf_and_vo():
     text = extract.probe_netlist(NETLIST)
     lines = text.splitlines()
-    assert lines[0] == ".subckt golar_core_probe vdd vss iref pd pd_amp out ref ibias adapt vf vo"
+    assert lines[0] == ".subckt golar_core_probe vdd vss iref pd pd_amp out ref ibias adapt slow vf vo"
     assert lines[-1] == ".ends golar_core_probe"
     assert "X2 pd vf vdd vss sky130_fd_pr__nfet_01v8 w=8 l=1" in lines
 
@@ -223,6 +223,13 @@ def test_an_ngspice_error_fails(tmp_path):
     deck = "* broken\nR1 a 0 1k\nXundefined a 0 nosuchcell\n.control\nop\nwrdata out.txt v(a)\n.endc\n.end\n"
     with pytest.raises(extract.SimulationError):
         extract.ngspice(tmp_path, "broken", deck)
+
+
+def test_a_circuit_without_an_operating_point_fails(tmp_path):
+    # 1 + v^2 into 1 Ohm has no real solution, so every stepping fails
+    deck = "* no solution\nR1 a 0 1\nB1 0 a I = 1 + v(a)*v(a)\n.control\nop\nwrdata a.txt v(a)\n.endc\n.end\n"
+    with pytest.raises(extract.SimulationError, match="no operating point"):
+        extract.ngspice(tmp_path, "unsolvable", deck)
 
 
 def test_a_missing_wrdata_output_fails(tmp_path):
