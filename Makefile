@@ -84,6 +84,16 @@ crossings: layout $(PACKAGES)
 	@status=0; $(PYTHON) -m crossings.run --workers $(CROSSING_WORKERS) --signoff "$(SIGNOFF)" --readme README.md || status=$$?; \
 	if [ -s build/crossings/table.md ]; then cp build/crossings/table.md doc/crossings.md; fi; exit $$status
 
+# flicker depth, ramp limit and re-arm pulse at every corner, outside CI, into doc/characterisation.md.
+# The table is copied into doc/ only when every run gave its figures.
+CHARACTERISE_WORKERS ?= 3
+
+.PHONY: characterise
+characterise: layout $(PACKAGES)
+	@status=0; $(PYTHON) -m characterise.run --workers $(CHARACTERISE_WORKERS) --signoff "$(SIGNOFF)" || status=$$?; \
+	if [ $$status = 0 ]; then cp build/characterise/table.md doc/characterisation.md; \
+	else echo "characterise: doc/characterisation.md left as it was, see build/characterise/table.md"; fi; exit $$status
+
 clean:
 	rm -rf build .pytest_cache
 
