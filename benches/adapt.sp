@@ -9,7 +9,7 @@ Xpd pd 0 light golar_photodiode
 Iref vdd iref dc 5n pwl(0 0 100u 5n)
 Rref iref 0 10G
 Cref iref 0 0.1p
-Xdut vdd 0 iref pd pd out ref ibias adapt golar_core
+Xdut vdd 0 iref pd pd out ref ibias adapt 0 golar_core
 Cout out 0 0.5p
 
 * adapt from a logic output: 1 us edges through 1 kOhm, high from 30 ms to 35 ms

@@ -13,10 +13,17 @@ Xpd pd 0 light golar_photodiode
 Iref vdd iref 5n
 Rref iref 0 10G
 Cref iref 0 0.1p
-Xdut vdd 0 iref pd pd 0 out on off golar_channel
+Xdut vdd 0 iref pd pd 0 0 out on off golar_channel
 Cout out 0 0.5p
 Con on 0 1p
 Coff off 0 1p
+
+* The elements conduct nearly nothing at zero drive and their n-well floats, so with adapt low
+* the DC of vf and of the well rests on gmin, and the operating point failed at the cold corners.
+* These inductors hold the adapted state (vf = vo, well on vf) at DC. Each is 6e15 Ohm at 1 Hz,
+* far above C1 and the well's junctions, so the loop never sees them.
+Ladapted xdut.xcore.vo xdut.xcore.vf 1e15
+Lwell xdut.xcore.well xdut.xcore.vf 1e15
 
 .control
 set num_threads=1

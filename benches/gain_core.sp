@@ -11,7 +11,7 @@ Xpd pd 0 light golar_photodiode
 Iref vdd iref 5n
 Rref iref 0 10G
 Cref iref 0 0.1p
-Xdut vdd 0 iref pd pd out ref ibias 0 golar_core
+Xdut vdd 0 iref pd pd out ref ibias 0 0 golar_core
 Cout out 0 0.5p
 
 .control

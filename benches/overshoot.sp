@@ -13,10 +13,17 @@ Xpd pd 0 light golar_photodiode
 Iref vdd iref 5n
 Rref iref 0 10G
 Cref iref 0 0.1p
-Xdut vdd 0 iref pd pd 0 out on off golar_channel
+Xdut vdd 0 iref pd pd 0 0 out on off golar_channel
 Cout out 0 0.5p
 Con on 0 1p
 Coff off 0 1p
+
+* The elements conduct nearly nothing at zero drive and their n-well floats, so with adapt low
+* the DC of vf and of the well rests on gmin, and the operating point needed ngspice's transient
+* fallback. These inductors hold the adapted state (vf = vo, well on vf) at the operating point.
+* Over 60 ms, even with 1 V across one, an inductor passes under 2e-18 C, a few uV on C1.
+Ladapted xdut.xcore.vo xdut.xcore.vf 1e15
+Lwell xdut.xcore.well xdut.xcore.vf 1e15
 
 .control
 set num_threads=1

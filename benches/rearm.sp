@@ -14,7 +14,7 @@ Xpd pd 0 light golar_photodiode
 Iref vdd iref 5n
 Rref iref 0 10G
 Cref iref 0 0.1p
-Xdut vdd 0 iref pd pd adapt out on off golar_channel
+Xdut vdd 0 iref pd pd adapt 0 out on off golar_channel
 Cout out 0 0.5p
 Con on 0 1p
 Coff off 0 1p
@@ -28,8 +28,10 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 
-* the light stays at 1.4 nA, so the receptor must re-arm at the new level
-tran 20u 120m 0 20u
+* The light stays at 1.4 nA, so the receptor must re-arm at the new level. At 20 us steps the
+* trapezoidal rule rang on the latch nodes as on rose at ff_cold and set off instead, and runs
+* at 1 us, at 5 us and with Gear integration all set on, so the step is held to 5 us.
+tran 5u 120m 0 5u
 wrdata rearm.txt v(on) v(off) v(vdd)
 echo "v(on) high 8m 15m" > rearm.windows
 echo "v(on) low 15.02m 120m" >> rearm.windows

@@ -16,7 +16,7 @@ Xpd pd 0 light golar_photodiode
 Iref vdd iref 5n
 Rref iref 0 10G
 Cref iref 0 0.1p
-Xdut vdd 0 iref pd pd adapt out on off golar_channel
+Xdut vdd 0 iref pd pd adapt 0 out on off golar_channel
 Cout out 0 0.5p
 Con on 0 1p
 Coff off 0 1p

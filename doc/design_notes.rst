@@ -442,3 +442,97 @@ Comparisons in ngspice's control language
 -----------------------------------------
 
 The first threshold search read every 5 % step as firing. In ngspice's control language ``let fired = peak > supply / 2`` redirects the output to a file instead of comparing, so every step read as firing. The deck uses ``gt``. Also, ``if $polarity eq on`` does not compare strings, so the deck loops over a numeric sign and sets the polarity from it.
+
+The OFF memory when hot
+-----------------------
+
+The element of the first build was one pfet_01v8 0.42/2 in an n-well tied to vo, with the adapt switch in the same well sharing its vf diffusion. A darkening takes vf above vo, so that vf diffusion forward-biases into the well at vo, and at 70 C the junction forgets the change in tens of ms. The memory bench (a -40 % and a +40 % step at 1 nA from the adapted state, out - ref 50 ms after the step against 1 ms after it) read on the extracted core of that build:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - off_kept_pct
+     - on_kept_pct
+   * - tt
+     - 82.5
+     - 99.9
+   * - ss_cold
+     - 99.2
+     - 99.97
+   * - ss_hot
+     - 33.2
+     - 94.6
+   * - ff_cold
+     - 98.8
+     - 99.95
+   * - ff_hot
+     - 30.0
+     - 90.6
+
+A second element in series halves the voltage on each junction but keeps one vf diffusion in a driven well. We instead put both directions of conduction in one n-well of their own that is tied to nothing (the net ``well``). The up element (vo to vf, gate on vf) charges vf after a brightening and the down element (vf to vo, gate on vo) discharges it after a darkening, both through a channel. Every vf and vo diffusion, the adapt switch's included, sees the floating well, which settles between vo and vf, so no junction carries the full vo - vf in either direction. The well's junction to the substrate is not extracted by Magic, so golar_channel adds it as a diode at the drawn well's area and perimeter.
+
+With both elements 0.42/2 the extracted core kept 73.6 % of the darkening at ff_hot, just over the 70 % goal. The leak left at ff_hot is the channel's own conduction at small drive, which a longer device lowers. A DC scratch run put it at 0.54 pA at 0.2 V for 0.42/2 against 0.27 pA for 0.42/4 at ff_hot, while at ss_cold both pass the same 3.8 pA at 0.6 V, so the longer element still charges vf after a brightening when cold. With 0.42/4 the extracted core kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - off_kept_pct
+     - on_kept_pct
+   * - tt
+     - 99.4
+     - 99.3
+   * - ss_cold
+     - 99.9
+     - 99.9
+   * - ss_hot
+     - 83.3
+     - 86.9
+   * - ff_cold
+     - 99.9
+     - 99.9
+   * - ff_hot
+     - 77.4
+     - 82.9
+
+These are scratch runs of the memory bench on the extracted core before the slow leg and the follower pair were drawn. The figures of the present build are in the README's results.
+
+The floating-well element stalled start-up
+------------------------------------------
+
+Without a junction into a driven well, vf overshoots during the supply ramp and only a channel brings it back, which takes seconds when cold. On the schematic at 20 pA, out was still at 11 mV 60 ms after the ramp at tt and at 48 mV at ss_cold. The core now holds the adapt switch closed for a few ms after power-up. adapt_b is a NOR of adapt and a node start, which rises with vdd through a 10/10 pfet used as an accumulation capacitor (gate on vdd, its source, drain and well on start, about 0.85 pF) and is pulled down by a 0.2 nA sink from the bias mirror. The switch opens 2.4 to 3.1 ms after the ramp, and the startup_release row holds it between 1 and 20 ms.
+
+The first power-up capacitor had its gate on start and its well on vdd. In depletion it held start at only 1.04 V and let go within 0.5 ms, before the loop had settled. The accumulation connection keeps the full capacitance while start is high.
+
+The untapped well failed DRC
+----------------------------
+
+Magic's rules ask every n-well for a tap (nwell.4, and the latch-up rule LU.3). The floating well carries an n-tap with its contact and a metal pad that is joined to nothing, which meets both rules and leaves the well floating. The pad carries the ``well`` label, so the channel's junction and the memory bench can reach the net.
+
+The operating point failed at the cold corners
+----------------------------------------------
+
+With the floating well, the first full sign-off run failed at cold corners only. The startup bench's operating point at ff_cold gave pd = -1.9 uV at 20 pA, the model bench read a negative feedback transconductance at ss_cold and a bandwidth error of 69 % at ff_cold, and one mismatch sample of the bandwidth bench read 74.8 Hz at ss_cold. In each case ngspice's Newton iteration, gmin stepping and source stepping had all failed, and its transient fallback left a state that was no operating point. At zero drive the elements conduct about 1e-19 A, far less than gmin, so with adapt low the DC of vf and of the well is set by gmin alone. The model's fixtures each converged alone and failed two at a time, and a 1e12 Ohm resistor from the well to vf made them converge.
+
+The benches that rest on an operating point with adapt low (bandwidth, noise, stability, range and the startup bench's adapted pd) and the model's decks now put the receptor in its adapted state at DC with two 1e15 H inductors, vo to vf and the well to vf. They are shorts at DC and 6e15 Ohm at 1 Hz, so no .ac or transient sees them. The model's whole-channel .ac and .noise also run in a deck of their own, and the model bench now fails on any log in which source stepping failed, instead of reading the transient fallback. With these changes the model bench's bandwidth agreement at 100 pA is 0.43 % at ss_cold and 0.49 % at ff_cold on the schematic, and the bandwidth bench holds at ss_cold over 30 mismatch samples (887 to 964 Hz, schematic).
+
+The slow mode
+-------------
+
+slow lowers the amplifier's bias from 8 nA to tens of pA, so the receptor itself averages the light and out and ref both come from the slowed loop. The first cut switched the amplifier from its 8/4 mirror device to a stack of five 0.42/8 devices. It set the loop near 10 Hz, but at ss_hot and ff_hot a -40 % step at 1 nA raised no off. With the amplifier at tens of pA its input needs about 200 mV less gate voltage, so the whole receptor sits lower and out rested 126 mV above vss at 1 nA and 70 C. The darkening clipped out at -102 to -114 mV of out - ref, against an OFF trip near -112 mV (the same step in the default mode reaches -190 mV). Slow mode now switches nine more units equal to the reference in beside it, so every mirror on ibfol carries a tenth of its current, the followers and the comparators included, and the followers sit about 60 mV higher. The step then reaches -137 mV and off fires. The amplifier takes its slow bias from one 0.84/8 device on the divided reference, and the default leg's switch is 0.42/2, which leaks under 2 pA at 70 C when open.
+
+The slow bandwidth read high when hot
+-------------------------------------
+
+The slow_bandwidth bench first read the -3 dB point on out against a 0.5 Hz reference and gave 36 Hz at ss_hot and 94 Hz at ff_hot, against 9 to 12 Hz when cold. At 70 C the element's own high-pass sits at 1 to 3 Hz, so out has no flat band below the slowed loop's corner. vf follows the light from DC, so the row is read on ref. Without the adapted-state inductors (above) the bench also read 54 Hz at ss_cold, from a wrong operating point.
+
+A latch rang at a decade step in slow mode
+------------------------------------------
+
+At ff_cold and 20 nA, a decade step down in slow mode set off and then on as well, with set_on low throughout. The trapezoidal rule rang on the latch nodes at 20 us and at 1 us steps alike. The events_slow bench uses Gear integration, which keeps on low.
+
+The slow threshold came near its limit when hot
+-----------------------------------------------
+
+With the slow leg at 0.84/8, the slow threshold at 1 nA read 33.8 % for on and 34.9 % for off at ss_hot, and 32.1 % and 34.5 % at ff_hot, against the 35 % row and the 28 % goal (threshold_slow bench, schematic). The element's high-pass takes back part of the step while the slowed loop rises, and at 1 nA the dark current adds to it. A slow leg of 1.26/8 (half as much current again) put the loop at 9.7 to 20 Hz (ss_hot to ff_cold) and the threshold at 30.7 % and 31.4 % at ss_hot and 29.6 % and 31.7 % at ff_hot, still above the goal. It also let a 30 % flicker raise an output at ff_cold in three of the four flicker_slow runs, because a 20 Hz loop passes a fifth of the 100 Hz ripple. The flicker row holds every corner and the threshold goal is a target, so the leg stays at 0.84/8 and the goal waits on an element with a lower high-pass.

@@ -12,15 +12,34 @@ set sizes {
     XMsf {nfet 4 1}
     XMcas {nfet 2 1}
     XMin {nfet 10 2}
-    XMfol {nfet_lvt 10 1}
-    XMfol_ref {nfet_lvt 10 1}
+    XMfol {nfet_lvt 20 2}
+    XMref_slow_1 {nfet 5 4}
+    XMref_slow_2 {nfet 5 4}
+    XMref_slow_3 {nfet 5 4}
+    XMref_slow_4 {nfet 5 4}
+    XMref_slow_5 {nfet 5 4}
+    XMref_slow_6 {nfet 5 4}
+    XMref_slow_7 {nfet 5 4}
+    XMref_slow_8 {nfet 5 4}
+    XMref_slow_9 {nfet 5 4}
+    XMref_sw {nfet 0.42 2}
+    XMamp_sw {nfet 0.42 2}
+    XMslow {nfet 0.84 8}
+    XMslow_sw {nfet 0.42 0.5}
+    XMslow_p {pfet 0.42 1}
+    XMslow_n {nfet 0.42 1}
     XMref_amp {pfet 2 8}
     XMload {pfet 2 8}
     XMfb {nfet 8 1}
-    XMel {pfet 0.42 2}
+    XMel_up {pfet 0.42 4}
+    XMel_down {pfet 0.42 4}
     XMadapt {pfet 0.42 0.15}
     XMadapt_p {pfet 0.42 10}
+    XMstart_p {pfet 0.42 1}
     XMadapt_n {nfet 0.42 1}
+    XMstart_n {nfet 0.42 1}
+    XMstart_cap {pfet 10 10}
+    XMstart_sink {nfet 0.42 8}
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -364,17 +383,41 @@ proc tie {device} {
     segment li $x $y [lindex [at $device ring] 0] $y 0.23
 }
 
-# Expansive element and adapt switch in one n-well at vo, with one vf diffusion
-# between their gates. Each is generated without a ring and flattened, the switch placed
-# so that its drain contacts lie on the element's, which merges the two diffusions.
-# (x, y) is the centre of the shared vf contact.
+# Dummy with drain, source and gate on its own guard ring, so that LVS drops it
+proc short_dummy {device} {
+    tie $device
+    lassign [at $device d] x y
+    set side [expr {[lindex [at $device ring] 0] > $x ? "west" : "east"}]
+    segment li $x $y [at $device $side] $y 0.23
+    lassign [at $device gb] x y
+    segment li $x $y $x [lindex [at $device ring] 1] 0.23
+}
+
+# Guard ring to the vss plane through a short met1 tab east of the ring
+proc ring_to_plane {device} {
+    lassign [at $device ring] - y
+    set x [at $device east]
+    segment m1 [expr {$x - 0.4}] $y [expr {$x + 0.8}] $y
+    via [expr {$x + 0.8}] $y m1 m5
+}
+
+# Element pair and adapt switch in one n-well of their own, left floating. West to east:
+# vf, down element (gate vo), vo, up element (gate vf), vf, switch (gate adapt_b), vo. Each is
+# generated without a ring and flattened, placed so that neighbouring contacts coincide, which
+# merges their diffusions. (x, y) is the centre of the vf contact shared by the up element
+# and the switch.
 proc element {x y} {
     global devices
-    foreach {name centre contacts diff} [list XMel [expr {$x - 1.145}] {topc 0 botc 1} 0.71 \
+    set up [lindex [size XMel_up] 2]
+    set down [lindex [size XMel_down] 2]
+    set west [expr {$x - $up - 0.29}]
+    set edge [expr {$west - $down - 0.29}]
+    foreach {name centre contacts diff} [list XMel_down [expr {$west - $down / 2.0 - 0.145}] \
+            {topc 1 botc 0} 0.52 XMel_up [expr {$x - $up / 2.0 - 0.145}] {topc 0 botc 1} 0.71 \
             XMadapt [expr {$x + 0.22}] {topc 1 botc 0} 0.52] {
         lassign [size $name] model w l
-        if {$w != 0.42 || ($name eq "XMel" && $l != 2) || ($name eq "XMadapt" && $l != 0.15)} {
-            error "$name: the drawn element pair is for 0.42/2 and 0.42/0.15 only"
+        if {$w != 0.42 || ($name eq "XMadapt" && $l != 0.15) || ($name ne "XMadapt" && $l < 1)} {
+            error "$name: the drawn element strip is for 0.42 wide elements and a 0.42/0.15 switch only"
         }
         box ${x}um ${y}um ${x}um ${y}um
         magic::gencell sky130::$model $name w $w l $l nf 1 guard 0 {*}$contacts
@@ -386,35 +429,43 @@ proc element {x y} {
         flatten -doinplace $name
     }
 
-    # The switch's gate contact pad comes 0.2 um from the corner of the element's gate,
+    # The switch's gate contact pad comes 0.2 um from the corner of the up element's gate,
     # under the 0.21 um poly spacing, so its west edge is trimmed by 0.02 um. The pad
     # still encloses its contact by 0.06 um.
     erase_poly [expr {$x + 0.055}] [expr {$y + 0.3}] [expr {$x + 0.075}] [expr {$y + 0.8}]
 
-    # vo contacts at both ends, the n-well tap west of the element
-    set west [expr {$x - 2.29}]
+    # One well over the strip. Its tap, west of it, is joined to nothing else, since the
+    # well must float, but it carries metal so that the well rules see a tapped well.
     set east [expr {$x + 0.44}]
-    set tap [expr {$west - 0.9}]
+    set tap [expr {$edge - 0.9}]
     rect nsd [expr {$tap - 0.205}] [expr {$y - 0.205}] [expr {$tap + 0.205}] [expr {$y + 0.205}]
     rect nsc [expr {$tap - 0.085}] [expr {$y - 0.085}] [expr {$tap + 0.085}] [expr {$y + 0.085}]
-    rect li [expr {$tap - 0.165}] [expr {$y - 0.085}] $west [expr {$y + 0.085}]
+    rect li [expr {$tap - 0.17}] [expr {$y - 0.17}] [expr {$tap + 0.17}] [expr {$y + 0.17}]
+    rect mcon [expr {$tap - 0.085}] [expr {$y - 0.085}] [expr {$tap + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$tap - 0.17}] [expr {$y - 0.17}] [expr {$tap + 0.17}] [expr {$y + 0.17}]
     rect nwell [expr {$tap - 0.5}] [expr {$y - 0.75}] [expr {$x + 1.2}] [expr {$y + 0.75}]
+    label_net well m1 $tap $y
 
-    # vo: east contact round the north side to the west one, clear of the switch gate
+    # vo: east contact round the north side to the middle one, and the down element's gate
     rect m1 $east [expr {$y - 0.15}] [expr {$east + 0.6}] [expr {$y + 0.15}]
     rect m1 [expr {$east + 0.3}] [expr {$y - 0.15}] [expr {$east + 0.6}] [expr {$y + 1.25}]
     rect m1 [expr {$west - 0.115}] [expr {$y + 0.95}] [expr {$east + 0.6}] [expr {$y + 1.25}]
     rect m1 [expr {$west - 0.115}] [expr {$y - 0.15}] [expr {$west + 0.115}] [expr {$y + 1.25}]
+    rect m1 [expr {$west - 0.2}] [expr {$y + 0.415}] $west [expr {$y + 0.645}]
 
-    # vf: shared contact down to the element's gate contacts
+    # vf: shared contact down to the up element's gate contacts, and the west contact
+    # along under the strip to them
     rect m1 [expr {$x - 0.4}] [expr {$y - 0.645}] [expr {$x + 0.115}] [expr {$y - 0.415}]
     rect m1 [expr {$x - 0.115}] [expr {$y - 0.645}] [expr {$x + 0.115}] [expr {$y + 0.1}]
+    rect m1 [expr {$edge - 0.115}] [expr {$y - 0.645}] [expr {$west + 0.3}] [expr {$y - 0.415}]
+    rect m1 [expr {$edge - 0.115}] [expr {$y - 0.645}] [expr {$edge + 0.115}] [expr {$y + 0.1}]
 
     dict set devices element [dict create vo [list $west $y] vf [list [expr {$x - 1.2}] \
         [expr {$y - 0.53}]] adapt_b [list [expr {$x + 0.22}] [expr {$y + 0.53}]]]
 }
 
 proc draw_core {} {
+    global sizes
     set field [golar_draw_capacitors]
     load golar_core
     drc off
@@ -441,22 +492,70 @@ proc draw_core {} {
     }
 
     # middle row: amplifier input and cascode (mirrored so that the input drain meets the
-    # cascode source), cascode follower, diode stack, output and reference followers
-    set middle {XMin XMcas XMsf XMstack XMfol XMfol_ref}
+    # cascode source), cascode follower, diode stack
+    set middle {XMin XMcas XMsf XMstack}
     set base [expr {$y(vo) + 1.2}]
     row -0.3 $base 1.2 $middle $rail {XMin XMcas}
-    set top [expr {$base + [row_height $middle]}]
+    set riser [expr {[at XMstack east] + 0.6}]
+
+    # slow leg east of the diode stack, clear of the vo riser
+    lassign [size XMslow] model w length
+    mos XMslow [expr {$riser + 1.315 + $length / 2.0}] [expr {$base + [gate_offset $model $w] + 0.51}] $rail
+    tie XMslow
+    ring_to_plane XMslow
+
+    set top [expr {max($base + [row_height $middle], $base + [row_height XMslow])}]
     set y(vdd) [expr {$top + 0.7}]
-    set y(ampref) [expr {$y(vdd) + 1.0}]
+    set y(fast) [expr {$y(vdd) + 1.0}]
+    set y(ampref) [expr {$y(fast) + 1.0}]
 
     # amplifier load pair, mirrored so that the load drain meets the vo riser
-    set riser [expr {([at XMstack east] + [at XMfol west]) / 2.0}]
     lassign [size XMload] - - length
     set x [expr {$riser - 2 * $length - 4.29}]
-    row $x [expr {$y(ampref) + 1.0}] 2.0 {XMref_amp XMload} {} {XMref_amp XMload}
+    set load [expr {$y(ampref) + 1.0}]
+    row $x $load 2.0 {XMref_amp XMload} {} {XMref_amp XMload}
+
+    # bias leg switches east of the load pair, the slow inverter above them
+    row [expr {[at XMload east] + 2.0}] $load 1.2 {XMslow_sw XMamp_sw} $rail
+    segment m1 [at XMslow_sw west] $load [expr {[at XMamp_sw east] + 0.75}] $load
+    via [expr {[at XMamp_sw east] + 0.75}] $load m1 m5
+    set switches [expr {$load + [row_height {XMslow_sw XMamp_sw}]}]
+    set inverter [expr {$switches + 2.0}]
+    row [expr {[at XMslow_sw east] + 0.5}] $inverter 2.0 {XMslow_n XMslow_p} $rail
+    tie XMslow_n
+    tie XMslow_p
+    ring_to_plane XMslow_n
+    set y(slow_b) [expr {($switches + $inverter) / 2.0}]
 
     foreach device {XMref_bias XMamp XMsfsink XMsink XMsink_ref XMin XMref_amp XMload} {
         tie $device
+    }
+
+    # Output and reference followers interdigitated, out ref ref out, between two shorted
+    # dummies. Each follower is drawn as two fingers of half its width. The last gap is
+    # left on the vo riser, which passes up through the row.
+    lassign [dict get $sizes XMfol] kind width length
+    set fingers {XMfol_dummy_west XMfol_out_1 XMfol_ref_1 XMfol_ref_2 XMfol_out_2 XMfol_dummy_east}
+    foreach name $fingers {
+        dict set sizes $name [list $kind [expr {$width / 2.0}] $length]
+    }
+    set pitch [expr {$length + 1.43 + 1.2}]
+    set x [expr {$riser + 0.6 - 5 * $pitch}]
+    set follow [expr {$load + [row_height XMload] + 1.0}]
+    foreach bus {ref2 out2 vo2} {
+        set y($bus) $follow
+        set follow [expr {$follow + 1.0}]
+    }
+    set y(slow) [expr {max($follow, $inverter + [row_height {XMslow_n XMslow_p}] + 0.5)}]
+    set follow [expr {$y(slow) + 1.0}]
+    row $x $follow 1.2 $fingers $rail
+    set y(vdd2) [expr {$follow + [row_height $fingers] + 0.7}]
+    foreach name {XMfol_dummy_west XMfol_dummy_east} {
+        short_dummy $name
+    }
+    segment m1 [at XMfol_dummy_west west] $follow [at XMfol_dummy_east east] $follow
+    foreach gap {1 3} {
+        via [expr {$x + $gap * $pitch - 0.6}] $follow m1 m5
     }
 
     # field, its vo line level with the vo bus
@@ -482,12 +581,28 @@ proc draw_core {} {
     lassign $pin(pd) - - pdy
 
     # lower buses
-    net $y(out) {XMsink d XMfol s} -2.2
-    net $y(ref) {XMsink_ref d XMfol_ref s} -3.2
+    net $y(out) {XMsink d} -2.2
+    net $y(ref) {XMsink_ref d} -3.2
     net $y(ibias) {XMref_bias d XMref_bias g XMamp g XMsfsink g XMsink g XMsink_ref g XMstack s} -3.75
     net $y(vcas) {XMsfsink d XMsf s XMcas gb}
     net $y(iref) {XMstack d XMstack gb XMsf gb} -3.75
-    net $y(vo) {XMcas d XMfol gb} $fieldx
+    net $y(vo) {XMcas d} $fieldx
+
+    # slow leg gate down to the mirror's gate line, its drain over to the slow switch
+    lassign [at XMslow gb] x y1
+    via $x $y1 m1 m2
+    segment m2 $x $y(ibias) $x $y1
+    via $x $y(ibias) m2 m3
+    lassign [at XMslow d] x1 y1
+    lassign [at XMslow_sw s] x2 y2
+    set jog [expr {($y(vdd) + $y(fast)) / 2.0}]
+    via $x1 $y1 m1 m2
+    segment m2 $x1 $y1 $x1 $jog
+    via $x1 $jog m1 m2
+    segment m1 $x1 $jog $x2 $jog
+    via $x2 $jog m1 m2
+    segment m2 $x2 $jog $x2 $y2
+    via $x2 $y2 m1 m2
 
     # input drain to cascode source
     lassign [at XMcas s] x1 y1
@@ -502,8 +617,24 @@ proc draw_core {} {
     mos XMfb $x [expr {$vfy - [gate_offset $model $w]}] $rail
 
     # upper buses
-    net $y(vdd) {XMsf d XMfol d XMfol_ref d XMref_amp s XMload s XMfb d} -1.8
-    net $y(ampref) {XMamp d XMref_amp d XMref_amp gb XMload gb}
+    net $y(vdd) {XMsf d XMref_amp s XMload s XMslow_p s} -1.8
+    net $y(fast) {XMamp d XMamp_sw s}
+    net $y(ampref) {XMref_amp d XMref_amp gb XMload gb XMslow_sw d XMamp_sw d}
+    net $y(slow_b) {XMslow_n d XMslow_p d XMamp_sw g}
+    net $y(slow) {XMslow_sw g XMslow_n g XMslow_p g} -3.75
+
+    # follower buses: sources down to out and ref, gates of the output pair on vo,
+    # drains up to a second vdd bus that also takes the feedback drain
+    net $y(ref2) {XMfol_ref_1 s XMfol_ref_2 s} -2.3
+    net $y(out2) {XMfol_out_1 s XMfol_out_2 s} -1.6
+    net $y(vo2) {XMfol_out_1 gb XMfol_out_2 gb} $riser
+    net $y(vdd2) {XMfol_out_1 d XMfol_ref_1 d XMfol_ref_2 d XMfol_out_2 d XMfb d} -1.8
+    via -1.8 $y(vdd2) m3 m4
+    foreach {bus x} {out -1.6 ref -2.3} {
+        via $x $y($bus) m2 m3
+        segment m2 $x $y($bus) $x $y(${bus}2)
+        via $x $y(${bus}2) m2 m3
+    }
 
     # element and switch above the vf line, spaced from the vdd wells
     set ex 31.0
@@ -513,20 +644,24 @@ proc draw_core {} {
     # vo: riser from the bus through the load drain to the element
     lassign [at element vo] x y1
     via $riser $y(vo) m2 m3
-    lassign [at XMload d] - load
-    via $riser $load m1 m2
+    via $riser $y(vo2) m2 m3
+    lassign [at XMload d] - drain
+    via $riser $drain m1 m2
     segment m2 $riser $y(vo) $riser $y1
     via $riser $y1 m2 m3
     segment m3 $riser $y1 $x $y1 0.5
     via $x $y1 m1 m3
 
-    # vf: field line west to the reference follower gate, with the feedback gate and
+    # vf: field line west to the reference follower gates, with the feedback gate and
     # the element's gate row on it
-    lassign [at XMfol_ref g] rx ry
+    lassign [at XMfol_ref_1 g] rx
     segment m4 $rx $vfy $fieldx $vfy 1.6
-    via $rx $ry m1 m2
-    segment m2 $rx $ry $rx $vfy
-    via $rx $vfy m2 m4
+    foreach name {XMfol_ref_1 XMfol_ref_2} {
+        lassign [at $name g] x y1
+        via $x $y1 m1 m2
+        segment m2 $x $y1 $x $vfy
+        via $x $vfy m2 m4
+    }
     lassign [at XMfb g] x y1
     via $x $y1 m1 m4
     lassign [at element vf] x y1
@@ -545,31 +680,128 @@ proc draw_core {} {
     # ground: row rails and the feedback ring down to the plane
     set ring [lindex [at XMfb ring] 1]
     segment m1 -0.5 0 [at XMsink_ref east] 0
-    segment m1 -0.8 $base [at XMfol_ref east] $base
-    foreach {x y1} [list -0.5 0 -0.8 $base [at XMfol_ref east] $base 31.8 $ring] {
+    segment m1 -0.8 $base [at XMstack east] $base
+    foreach {x y1} [list -0.5 0 -0.8 $base [at XMstack east] $base 31.8 $ring] {
         via $x $y1 m1 m5
     }
     foreach device $mirror {
         via [lindex [at $device g] 0] 0 m1 m4
     }
 
-    # adapt inverter in the north-west, under the vdd strap
-    set inverter {XMadapt_p XMadapt_n}
-    set iy [expr {$north - 8.0 - [row_height $inverter]}]
-    row 4.0 $iy 2.5 $inverter $rail
-    tie XMadapt_p
+    # adapt NOR in the north-west, under the vdd strap: the series pfets west, both rings on vdd
+    set nor {XMstart_p XMadapt_p XMadapt_n XMstart_n}
+    set iy [expr {$north - 8.0 - [row_height $nor]}]
+    row 4.0 $iy 2.5 $nor $rail
+    tie XMstart_p
     tie XMadapt_n
-    via [expr {[at XMadapt_n east] - 0.6}] $iy m1 m5
+    tie XMstart_n
+    foreach device {XMadapt_n XMstart_n} {
+        via [expr {[at $device east] - 0.6}] $iy m1 m5
+    }
     segment m1 -1.8 $iy [at XMadapt_p west] $iy
     via -1.8 $iy m1 m4
     set y(adapt) [expr {[at XMadapt_p top] + 0.8}]
     net $y(adapt) {XMadapt_p g XMadapt_n g} -3.75
     set y(adapt_b) [expr {$iy - 1.0}]
     lassign [at element adapt_b] x y1
-    net $y(adapt_b) {XMadapt_p d XMadapt_n d} $x
+    net $y(adapt_b) {XMadapt_p d XMadapt_n d XMstart_n d} $x
     via $x $y1 m1 m2
     segment m2 $x $y1 $x $y(adapt_b)
     via $x $y(adapt_b) m2 m3
+    set y(nor_mid) [expr {$iy - 2.0}]
+    net $y(nor_mid) {XMstart_p d XMadapt_p s}
+
+    # Power-up pulse below the NOR: the accumulation capacitor in a well of its own on start,
+    # its gate on vdd, and under it the sink from the mirror's gate line
+    lassign [size XMstart_cap] model w
+    set cy [expr {$iy - 5.0 - [row_height XMstart_cap]}]
+    row 4.0 $cy 0 XMstart_cap $rail
+    tie XMstart_cap
+    set sy [expr {$cy - 4.0 - [row_height XMstart_sink]}]
+    row 4.0 $sy 0 XMstart_sink $rail
+    tie XMstart_sink
+    via [expr {[at XMstart_sink east] - 0.6}] $sy m1 m5
+    set y(start) [expr {$iy - 3.0}]
+    net $y(start) {XMstart_p gb XMstart_n gb XMstart_cap d XMstart_cap s XMstart_sink d}
+
+    # capacitor gate up to the adapt pfet's ring on vdd
+    lassign [at XMstart_cap g] - y1
+    set x 12.0
+    via $x $y1 m1 m2
+    segment m2 $x $y1 $x $iy
+    via $x $iy m1 m2
+
+    # ibias up the west edge from its bus to the sink's gate
+    set y(sink) [expr {$sy - 1.0}]
+    net $y(sink) {XMstart_sink gb} -3.0
+    via -3.0 $y(ibias) m2 m3
+    segment m2 -3.0 $y(ibias) -3.0 $y(sink)
+    via -3.0 $y(sink) m2 m3
+
+    # Slow-mode reference units, 3 x 3 east of the power-up capacitor with one orientation,
+    # their gates and drains joined up the columns on met2. Their rings join along each
+    # row and reach the plane in the gaps between columns.
+    set units [lmap number {1 2 3 4 5 6 7 8 9} {format XMref_slow_%d $number}]
+    lassign [size XMref_slow_1] - - length
+    set ux 16.3
+    set uy [expr {$y(sink) + 0.9}]
+    set pitch [expr {$length + 1.43 + 1.2}]
+    set height [expr {[row_height $units] + 0.8}]
+    foreach name $units number {0 1 2 3 4 5 6 7 8} {
+        set column [expr {$number % 3}]
+        set line [expr {$number / 3}]
+        row [expr {$ux + $column * $pitch}] [expr {$uy + $line * $height}] 0 $name $rail
+        tie $name
+    }
+    if {$uy + 3 * $height - 0.8 > $iy - 1.0} {
+        error "reference units reach the adapt NOR"
+    }
+    foreach line {0 1 2} {
+        set y1 [expr {$uy + $line * $height}]
+        segment m1 $ux $y1 [expr {$ux + 3 * $pitch - 1.2}] $y1
+        foreach column {1 2} {
+            via [expr {$ux + $column * $pitch - 0.6}] $y1 m1 m5
+        }
+    }
+    foreach column {0 1 2} {
+        lassign [lrange $units $column end] first - - second - - third
+        foreach terminal {gb d} {
+            lassign [at $first $terminal] x y1
+            set y2 [lindex [at $third $terminal] 1]
+            foreach name [list $first $second $third] {
+                via $x [lindex [at $name $terminal] 1] m1 m2
+            }
+            segment m2 $x $y1 $x $y2
+        }
+        lassign [at $first gb] x y1
+        via $x $y(sink) m2 m3
+        segment m2 $x $y(sink) $x $y1
+    }
+    lassign [at [lindex $units 2] gb] x
+    segment m3 -3.0 $y(sink) $x $y(sink) 0.5
+
+    # units' switch west of the power-up sink, its ring joined to the sink's
+    lassign [size XMref_sw] - - length
+    row 0.0 $sy 0 XMref_sw $rail
+    segment m1 [expr {[at XMref_sw east] - 0.3}] $sy [expr {[at XMstart_sink west] + 0.3}] $sy
+    net $y(sink) {XMref_sw d}
+    set y(ref_slow) [lindex [at XMref_slow_1 d] 1]
+    lassign [at XMref_sw s] x y1
+    via $x $y1 m1 m2
+    segment m2 $x $y1 $x $y(ref_slow)
+    via $x $y(ref_slow) m2 m3
+    foreach column {0 1 2} {
+        lassign [at [lindex $units $column] d] x1
+        via $x1 $y(ref_slow) m2 m3
+    }
+    segment m3 $x $y(ref_slow) $x1 $y(ref_slow) 0.5
+
+    # slow up the west edge from its bus to the units' switch
+    set y(slow2) [expr {$y(ref_slow) + 1.1}]
+    net $y(slow2) {XMref_sw g} -3.6
+    via -3.6 $y(slow) m2 m3
+    segment m2 -3.6 $y(slow) -3.6 $y(slow2)
+    via -3.6 $y(slow2) m2 m3
 
     # pd_amp from the input gate north, then east to beside pd
     lassign [at XMin g] x y1
@@ -594,13 +826,13 @@ proc draw_core {} {
     # vdd: north strap, down the west edge to the vdd bus
     set strap_end [expr {$pdampx - 0.9}]
     rect m4 $west [expr {$north - 1.4}] $strap_end $north
-    segment m4 -1.8 $y(vdd) -1.8 $north 1.0
+    segment m4 -1.8 $y(vdd) -1.8 [expr {$north - 0.5}] 1.0
     via -1.8 $y(vdd) m3 m4
 
     # out and ref down to the south edge
     foreach {bus x} {out -2.2 ref -3.2} {
         via $x $y($bus) m3 m4
-        segment m4 $x $south $x $y($bus) 0.5
+        segment m4 $x [expr {$south + 0.25}] $x $y($bus) 0.5
     }
 
     # boundary
@@ -619,10 +851,13 @@ proc draw_core {} {
     pin ref m4 7 -3.45 $south -2.95 [expr {$south + 0.5}]
     pin ibias m3 8 $west [expr {$y(ibias) - 0.25}] [expr {$west + 0.5}] [expr {$y(ibias) + 0.25}]
     pin adapt m3 9 $west [expr {$y(adapt) - 0.25}] [expr {$west + 0.5}] [expr {$y(adapt) + 0.25}]
+    pin slow m3 10 $west [expr {$y(slow) - 0.25}] [expr {$west + 0.5}] [expr {$y(slow) + 0.25}]
 
     # nets that benches probe
     label_net vf m4 [expr {$fieldx - 0.5}] $vfy
     label_net vo m3 [expr {$fieldx - 0.5}] $y(vo)
+    label_net adapt_b m3 [expr {[at XMadapt_n east] + 1.0}] $y(adapt_b)
+    label_net start m3 [lindex [at XMstart_n gb] 0] $y(start)
 }
 
 if {[catch {draw_core} result]} {

@@ -38,16 +38,27 @@ LAYERS = [
 # label and pin purposes of the kit's layers
 LABEL_DATATYPE = 5
 PIN_DATATYPE = 16
+BOUNDARY = (235, 4)
 
 
-def labels(layout, top):
+def outline(layout, top):
+    """The cell's prBoundary (um), or what is drawn where it has none.
+
+    Shapes may stand out past the boundary, and the documents give the block's size from it.
+    """
+    index = layout.find_layer(*BOUNDARY)
+    if index is not None and not top.shapes(index).is_empty():
+        return db.Region(top.shapes(index)).bbox().to_dtype(layout.dbu)
+    return top.dbbox()
+
+
+def labels(layout, top, box):
     """Every text of the top cell on a label or pin layer: name, position (um) and whether it is a pin.
 
     A text is a pin where it lies on a pin shape or on the cell's boundary, because Magic writes
     a port as a label, with a pin shape only where the port was made on a pin layer.
     """
     dbu = layout.dbu
-    box = top.dbbox()
     edge = max(box.width(), box.height()) / 50
     found = []
     for index in layout.layer_indexes():
@@ -105,10 +116,9 @@ def spread(positions, sizes, gap):
     return placed
 
 
-def annotate_pins(layout, top, pins, pixel):
+def annotate_pins(layout, top, box, pins, pixel):
     """Each pin's name outside the nearest edge of the cell, with a leader to its position."""
     dbu = layout.dbu
-    box = top.dbbox()
     shapes = top.shapes(layout.layer(*PIN_TEXT))
     offset = 3 * LINE_PX * pixel
     tick = 2 * pixel
@@ -192,16 +202,16 @@ view = lay.LayoutView()
 view.load_layout(GDS)
 layout = view.cellview(0).layout()
 top = layout.top_cell()
-core = top.dbbox()
+core = outline(layout, top)
 # um a pixel, for a picture about a third wider than the core once the pins are written beside it
 pixel = core.width() * 1.35 / WIDTH
 
-found = labels(layout, top)
+found = labels(layout, top, core)
 if not found:
     sys.exit(f"plot: {GDS} has no labels on a label or pin layer of {top.name}")
 pins = [(name, x, y) for name, x, y, pin in found if pin]
 nets = [(name, x, y) for name, x, y, pin in found if not pin]
-annotate_pins(layout, top, pins, pixel)
+annotate_pins(layout, top, core, pins, pixel)
 annotate_nets(layout, top, nets, pixel)
 scale = annotate_scale_and_title(layout, top, core, pixel)
 
@@ -229,5 +239,5 @@ for layer in (TITLE, PIN_TEXT, NET_TEXT):
 frame = frame.enlarged(2 * CHARACTER_PX * pixel, LINE_PX * pixel)
 view.save_image_with_options(PNG, WIDTH, round(WIDTH * frame.height() / frame.width()),
                              0, 0, 0, frame, False)
-print(f"plot: {PNG}, pins {' '.join(name for name, _, _ in pins) or 'none'}, "
+print(f"plot: {PNG}, {core.width():.1f} x {core.height():.1f} um, pins {' '.join(name for name, _, _ in pins) or 'none'}, "
       f"labels {' '.join(name for name, _, _ in nets) or 'none'}, scale bar {scale:g} um")

@@ -93,10 +93,42 @@ def test_no_bench_defines_the_core_or_a_block(path):
                 assert not used & CELLS, f"{path.name}: subcircuit {name} instantiates {used & CELLS}"
 
 
+# Slow mode is entered only by the decks written for it. slow_toggle drives the input from a
+# source of its own, and every other deck ties it to vss.
+SLOW_DECKS = {"adapt_pulse_slow.sp", "events_slow.sp", "flicker_depth_slow.sp", "flicker_slow.sp",
+              "ramp_limit_slow.sp", "slow_bandwidth.sp", "threshold_slow.sp"}
+SLOW_DRIVEN_DECKS = {"slow_toggle.sp"}
+
+
+def slow_net(path):
+    """The net on the slow port of the deck's golar_channel or golar_core."""
+    words = dut_instance(path)
+    return words[7] if words[-1].lower() == "golar_channel" else words[10]
+
+
+@pytest.mark.parametrize("path", [deck for deck in DECKS if deck.name not in SLOW_DECKS | SLOW_DRIVEN_DECKS],
+                         ids=lambda path: path.name)
+def test_default_benches_tie_slow_low(path):
+    assert slow_net(path) == "0"
+
+
+@pytest.mark.parametrize("path", sorted(ROOT / "benches" / name for name in SLOW_DECKS), ids=lambda path: path.name)
+def test_slow_benches_tie_slow_high(path):
+    assert slow_net(path) == "vdd"
+
+
+def test_slow_toggle_drives_slow_through_a_resistor():
+    path = ROOT / "benches/slow_toggle.sp"
+    assert slow_net(path) == "slow"
+    lines = [line.split() for line in logical_lines(path.read_text())]
+    resistors = [words for words in lines if words[0].lower().startswith("r") and "slow" in words[1:3]]
+    assert len(resistors) == 1
+
+
 @pytest.mark.parametrize("path", [deck for deck in DECKS if deck.name != "stability.sp"], ids=lambda path: path.name)
 def test_benches_join_pd_and_pd_amp(path):
     ports = dut_instance(path)[1:-1]
-    assert len(ports) == 9
+    assert len(ports) == 10
     assert ports[3] == ports[4] == "pd"
 
 
@@ -139,3 +171,16 @@ def test_decks_run_one_thread_with_low_gmin(path):
 def test_channel_decks_count_the_latch_charge(path):
     assert re.search(r"^\.option chgtol=1e-17\s*$", path.read_text(), re.MULTILINE)
 
+
+
+# The expansive elements and the adapt switch sit in a well of their own. A vf diffusion in a
+# well on vo forward-biases on every darkening, and at 70 C that forgets it within tens of ms.
+def test_no_vf_diffusion_sits_in_a_driven_well():
+    body = subcircuits((ROOT / "spice/golar_divider.spice").read_text())["golar_divider"]
+    pfets = [line.split() for line in body if "pfet" in line.lower()]
+    on_vf = [words for words in pfets if "vf" in (words[1], words[3])]
+    assert len(on_vf) == 3
+    assert {words[4] for words in on_vf} == {"well"}
+    ports = [line for line in logical_lines((ROOT / "spice/golar_divider.spice").read_text())
+             if line.lower().startswith(".subckt")][0].split()
+    assert "well" in ports and "vo" in ports

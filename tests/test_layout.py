@@ -99,7 +99,9 @@ def test_pin_inside_the_boundary_is_named(tmp_path):
 
 def test_port_without_a_pin_counts(clean, tmp_path):
     netlist = tmp_path / "ports.spice"
-    netlist.write_text(SCHEMATIC.read_text().replace(" adapt\n", " adapt wake\n", 1))
+    ports = SCHEMATIC.read_text()
+    assert " adapt slow\n" in ports
+    netlist.write_text(ports.replace(" adapt slow\n", " adapt slow wake\n", 1))
     result = shield(clean, "--netlist", str(netlist))
     assert figures(result)["pins_off_boundary"] == 1
     assert "wake (no pin shape)" in result.stdout
@@ -138,3 +140,39 @@ def test_fault_applies_to_the_present_files(patch):
     result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+def well_of_label(gds, label):
+    """Area and perimeter (um2, um) of the drawn n-well under the metal label given."""
+    code = (
+        "import sys, klayout.db as db\n"
+        "layout = db.Layout(); layout.read(sys.argv[1])\n"
+        "top = layout.top_cell(); dbu = layout.dbu\n"
+        "wells = db.Region(top.begin_shapes_rec(layout.layer(64, 20))).merged()\n"
+        "spots = [shape.text.position() for layer in (67, 68) for shape in\n"
+        "         top.shapes(layout.layer(layer, 5)).each() if shape.is_text() and shape.text.string == sys.argv[2]]\n"
+        "hits = [well for well in wells.each() for spot in spots if well.inside(spot)]\n"
+        "if len(hits) != 1: sys.exit(f'{len(hits)} wells under the label {sys.argv[2]}')\n"
+        "print(hits[0].area() * dbu * dbu, hits[0].perimeter() * dbu)\n"
+    )
+    result = subprocess.run([PYTHON_EXE, "-c", code, str(gds), label], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    area, perimeter = (float(value) for value in result.stdout.split())
+    return area, perimeter
+
+
+# Magic extracts no junction from a well to the substrate, so the channel carries the floating
+# element well's junction by hand, and it must stay the size of the well drawn.
+def test_channel_well_junction_matches_the_drawn_well(clean):
+    channel = (ROOT / "spice" / "golar_channel.spice").read_text()
+    line = next(line for line in channel.splitlines() if line.startswith("Dwell "))
+    words = dict(word.split("=") for word in line.split() if "=" in word)
+    assert line.split()[1:3] == ["vss", "xcore.well"]
+    area, perimeter = well_of_label(clean, "well")
+    assert float(words["area"]) == pytest.approx(area, rel=0.01)
+    assert float(words["pj"]) == pytest.approx(perimeter, rel=0.01)
+
+
+def test_well_label_missing_fails(clean):
+    with pytest.raises(AssertionError, match="0 wells under the label"):
+        well_of_label(clean, "nowell")

@@ -13,12 +13,14 @@ PLOT = ROOT / "layout/plot.py"
 PYTHON = os.environ.get("PYTHON_EXE", sys.executable)
 
 
-def write_gds(path, width=130.0, height=90.0, labels=()):
+def write_gds(path, width=130.0, height=90.0, labels=(), boundary=None):
     """A cell of one met3 box with labels (name, x, y, pin) on met3.label, each pin under a met3.pin square."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("demo_core")
     top.shapes(layout.layer(70, 20)).insert(db.DBox(0, 0, width, height))
+    if boundary:
+        top.shapes(layout.layer(235, 4)).insert(db.DBox(*boundary))
     for name, x, y, pin in labels:
         top.shapes(layout.layer(70, 5)).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
         if pin:
@@ -60,3 +62,19 @@ def test_a_gds_without_labels_or_no_gds_fails(tmp_path, case):
     completed, out = plot(tmp_path, gds)
     assert completed.returncode != 0
     assert not out.exists()
+
+
+def test_size_is_the_boundary_not_the_drawn_extent(tmp_path):
+    gds = tmp_path / "core.gds"
+    write_gds(gds, labels=[("vdd", 0.0, 60.0, True)], boundary=(0.0, 0.5, 130.0, 89.5))
+    completed, _ = plot(tmp_path, gds)
+    assert completed.returncode == 0, completed.stderr
+    assert "130.0 x 89.0 um" in completed.stdout
+
+
+def test_size_without_a_boundary_is_the_drawn_extent(tmp_path):
+    gds = tmp_path / "core.gds"
+    write_gds(gds, labels=[("vf", 50.0, 45.0, False)])
+    completed, _ = plot(tmp_path, gds)
+    assert completed.returncode == 0, completed.stderr
+    assert "130.0 x 90.0 um" in completed.stdout

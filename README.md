@@ -17,10 +17,13 @@ The channel is hand-written SPICE for ngspice. The receptor core is drawn in Mag
  photodiode     |        |        |                                        |         (0.5 pF)
  (1 pF, light,  |      Clead      +---- C1 (12 units) ---- vss             |
   dark, shot)   |  (2 x 8.66 um)  +---- C2 (1 unit) -----------------------+
-                +--------+        +---- expansive pfet (own n-well at vo) -+---- Cload (6 units) ---- vss
-                                  +---- adapt switch (same well) ----------+   (closed while adapt is high)
+                +--------+        +---- expansive pair (floating n-well) --+---- Cload (6 units) ---- vss
+                                  +---- adapt switch (same well) ----------+   (closed while adapt is high
+                                                                                and for ~3 ms after power-up)
                                   +---------------------------------------------> [reference follower] --> ref
  bench iref --> [bias: nfet mirror] --> amplifier bias, cascode gate, ibias (both follower sinks, comparator bias)
+ slow -------> [slow leg: nine more reference units, weak amplifier leg] (slow high: every mirror at a tenth,
+                                                                          amplifier at tens of pA)
 
                      golar_comparators                                golar_latches
  out, ref --+--> [ON:  trips at out - ref = n VT ln 9 ] -- set_on ---> [on latch ] --> [2 inverters] --> on (1 pF)
@@ -62,13 +65,13 @@ A change of about 20 % of the light in either direction fires. A change slower t
 |---|---|---|---|
 | golar_feedback | spice/golar_feedback.spice | vdd pd vf vss | nfet_01v8 8/1 from vdd to pd, and Clead from vf to pd (two 8.66 um MIM units, the phase-lead capacitor) |
 | golar_amplifier | spice/golar_amplifier.spice | vdd in out vcas ibias vss | nfet_01v8 input 10/2, nfet cascode 2/1, pfet_01v8 load mirror 2/8, at 8 nA |
-| golar_divider | spice/golar_divider.spice | vo vf vss adapt_b | C2 of one cap_mim_m3_1 10 x 10 um unit, C1 of 12 units, expansive pfet_01v8 0.42/2 with its well at vo, and the adapt switch, pfet_01v8 0.42/0.15 in the same well sharing the element's vf diffusion |
-| golar_bias | spice/golar_bias.spice | vdd iref ibamp vcas ibfol vss | nfet mirror on the 5 nA bench current, 8 nA for the amplifier, cascode gate from a source follower on a diode stack |
-| golar_follower | spice/golar_follower.spice | vdd vo out ibfol vss | nfet_01v8_lvt 10/1 source follower and its 5 nA sink |
-| golar_core | spice/golar_core.spice, layout/golar_core.tcl | vdd vss iref pd pd_amp out ref ibias adapt | the five blocks, a second golar_follower from vf to ref, the adapt inverter and six MIM units of load on vo; vf and vo are labelled in the layout for probes |
+| golar_divider | spice/golar_divider.spice | vo vf vss adapt_b well | C2 of one cap_mim_m3_1 10 x 10 um unit, C1 of 12 units, the expansive pair (pfet_01v8 0.42/4 from vo to vf with its gate on vf, and one from vf to vo with its gate on vo) and the adapt switch, pfet_01v8 0.42/0.15, all three in one n-well (well) that is tied to nothing |
+| golar_bias | spice/golar_bias.spice | vdd iref ibamp vcas ibfol vss slow | nfet mirror on the 5 nA bench current, 8 nA for the amplifier, cascode gate from a source follower on a diode stack; in slow mode nine more reference units divide every mirror by ten and a weak leg (1.26/8) replaces the amplifier's |
+| golar_follower | spice/golar_follower.spice | vdd vo out ibfol vss | nfet_01v8_lvt 20/2 source follower and its 5 nA sink |
+| golar_core | spice/golar_core.spice, layout/golar_core.tcl | vdd vss iref pd pd_amp out ref ibias adapt slow | the five blocks, a second golar_follower from vf to ref, the adapt NOR with its power-up pulse and six MIM units of load on vo; vf, vo and well are labelled in the layout for probes |
 | golar_comparators | spice/golar_comparators.spice | vdd vss out ref ibias set_on set_off | the ON and OFF comparators on out - ref and their bias |
 | golar_latches | spice/golar_latches.spice | vdd vss set_on set_off adapt on off | the on and off latches with blanking, their reset by adapt, the pin buffers, the adapt_b inverter and the power-up skew capacitors |
-| golar_channel | spice/golar_channel.spice | vdd vss iref pd pd_amp adapt out on off | golar_core, golar_comparators and golar_latches, joined |
+| golar_channel | spice/golar_channel.spice | vdd vss iref pd pd_amp adapt slow out on off | golar_core, golar_comparators and golar_latches, joined, and the element well's junction to the substrate |
 
 golar_core is drawn, and the benches simulate it as extracted by Magic. golar_comparators and golar_latches are schematics with estimated wire loads on their nodes (1 to 5 fF). golar_channel only joins the three cells and is not listed in signoff, which supplies each cell's netlist to the benches that include it.
 
@@ -83,6 +86,7 @@ ibias is the gate line of the mirror, which sets both follower sinks and the com
 | on | logic output, active high, set by a rise of light of about 20 % and held until adapt |
 | off | logic output, active high, set by a fall of light of about 20 % and held until adapt |
 | adapt | logic input, active high: vo is shorted to vf, and both latches are cleared and held clear |
+| slow | logic input, active high: slow mode, the receptor's bandwidth falls to about 10 Hz (change it only while adapt is high) |
 
 ref and ibias are ports of golar_core and nets inside the channel. ref is vf through the reference follower, and ibias is the mirror's gate line.
 
