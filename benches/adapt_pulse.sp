@@ -55,7 +55,9 @@ while found < 0
   let fall = drop + 100n
   let stop = fall + 100m
   alter @vrelease[pwl] = [ 0 1 1m 1 1.001m 0 15m 0 $&top 1 $&drop 1 $&fall 0 ]
-  tran 20u $&stop 0 20u
+  * 5 us steps, as in the rearm bench: at 20 us the trapezoidal rule rang on the latch nodes
+  * at the step and set off beside on at ss_cold
+  tran 5u $&stop 0 5u
 
   let set_on = -100
   let set_off = -100

@@ -3,14 +3,13 @@
 import argparse
 import math
 import re
-import shlex
-import subprocess
 import sys
-import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from crossings.run import signoff_sim
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "characterise/golar_characterise.toml"
@@ -203,19 +202,7 @@ def collect(run, names, root=ROOT):
 
 def simulate(signoff, config, bench, corner, folder, schematic=False):
     """One signoff sim of one bench at one corner; its output is kept as sim.log in the folder."""
-    command = [*shlex.split(signoff), "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1"]
-    if schematic:
-        command.append("--schematic")
-    command += ["--out", str(folder)]
-    start = time.monotonic()
-    try:
-        completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        returncode, output = completed.returncode, completed.stdout + completed.stderr
-    except OSError as error:
-        returncode, output = 127, f"{command[0]}: {error}\n"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "sim.log").write_text(output)
-    return Run(bench, corner, folder, returncode, output, time.monotonic() - start)
+    return Run(bench, corner, folder, *signoff_sim(signoff, config, bench, corner, folder, schematic))
 
 
 # the table

@@ -117,9 +117,11 @@ def collect(run, root=ROOT):
     return results
 
 
-def simulate(signoff, config, bench, crossing, folder):
-    """One signoff sim of one bench at one crossing; its output is kept as sim.log in the folder."""
-    command = [*shlex.split(signoff), "sim", config, bench, "--corner", crossing, "--samples", "0", "-j", "1"]
+def signoff_sim(signoff, config, bench, corner, folder, schematic=False):
+    """One signoff sim of one bench at one corner: exit status, output and seconds, with the output kept as sim.log."""
+    command = [*shlex.split(signoff), "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1"]
+    if schematic:
+        command.append("--schematic")
     command += ["--out", str(folder)]
     start = time.monotonic()
     try:
@@ -129,7 +131,12 @@ def simulate(signoff, config, bench, crossing, folder):
         returncode, output = 127, f"{command[0]}: {error}\n"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sim.log").write_text(output)
-    return Run(bench, crossing, folder, returncode, output, time.monotonic() - start)
+    return returncode, output, time.monotonic() - start
+
+
+def simulate(signoff, config, bench, crossing, folder):
+    """One signoff sim of one bench at one crossing; its output is kept as sim.log in the folder."""
+    return Run(bench, crossing, folder, *signoff_sim(signoff, config, bench, crossing, folder))
 
 
 def run_line(run, results):

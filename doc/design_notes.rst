@@ -20,7 +20,7 @@ The function bench steps the light from 2 pA to 20 pA and waits 50 ms. Built as 
 
 The cause is the expansive element. After the step vo rails, the element conducts nA, and its conductance shunts C2. The divider stops attenuating vo, the loop gain rises toward A' times its small-signal value, and the loop stays unstable as long as the swing keeps the element conducting. Replacing the element by a fixed resistor across C2 showed the threshold: 10 GOhm was stable, 3 GOhm oscillated, 1 GOhm diverged, so the loop at 20 pA tolerates only a few pA through the element. A longer element (L = 8 um), an element without its vf junction and twice the vo load all still oscillated.
 
-The fix is one MIM unit (Clead, about 206 fF) from vf to pd, in the feedback block. It puts a zero at kappa (I + Id) / (UT Clead) into the loop, which tracks the light, so it damps the dim levels where Q is high and does little at 20 nA. The peaking at 20 pA fell from 2.0 to 1.2, and the decade step at 20 pA now settles within about 10 ms at every corner. The vo load went from 8 to 6 units to win back the bandwidth that the phase-lead capacitor took from pd. The planted fault ``tests/faults/lead_cap_to_ground.patch`` moves Clead's bottom plate to vss and must fail the function row.
+The fix is one MIM unit (Clead, about 206 fF) from vf to pd, in the feedback block. It puts a zero at kappa (I + Id) / (UT Clead) into the loop, which tracks the light, so it damps the dim levels where Q is high and does little at 20 nA. The peaking at 20 pA fell from 2.0 to 1.2, and the decade step at 20 pA now settles within about 10 ms at every corner. The vo load went from 8 to 6 units to win back the bandwidth that the phase-lead capacitor took from pd. The planted fault ``tests/faults/lead_cap_to_ground.patch`` moves Clead's bottom plate to vss. It failed the function row until the floating-well element, and now fails the model's overshoot row at 20 pA (below, The lead-capacitor fault no longer failed the function row).
 
 The function gain read 20 % low above 1 nA
 -------------------------------------------
@@ -535,4 +535,10 @@ At ff_cold and 20 nA, a decade step down in slow mode set off and then on as wel
 The slow threshold came near its limit when hot
 -----------------------------------------------
 
-With the slow leg at 0.84/8, the slow threshold at 1 nA read 33.8 % for on and 34.9 % for off at ss_hot, and 32.1 % and 34.5 % at ff_hot, against the 35 % row and the 28 % goal (threshold_slow bench, schematic). The element's high-pass takes back part of the step while the slowed loop rises, and at 1 nA the dark current adds to it. A slow leg of 1.26/8 (half as much current again) put the loop at 9.7 to 20 Hz (ss_hot to ff_cold) and the threshold at 30.7 % and 31.4 % at ss_hot and 29.6 % and 31.7 % at ff_hot, still above the goal. It also let a 30 % flicker raise an output at ff_cold in three of the four flicker_slow runs, because a 20 Hz loop passes a fifth of the 100 Hz ripple. The flicker row holds every corner and the threshold goal is a target, so the leg stays at 0.84/8 and the goal waits on an element with a lower high-pass.
+With the slow leg at 0.84/8, the slow threshold at 1 nA read 33.8 % for on and 34.9 % for off at ss_hot, and 32.1 % and 34.5 % at ff_hot, against the 35 % row and the 28 % goal (threshold_slow bench, schematic). The element's high-pass takes back part of the step while the slowed loop rises, and at 1 nA the dark current adds to it. On the extracted core the same leg read 28.9 % and 31.7 % at ss_hot (the first full run of both configurations). Three slow-leg currents were tried for the goal:
+
+1. 0.84/8, the figures above.
+2. 1.26/8, half as much current again: the loop at 9.7 to 20 Hz (ss_hot to ff_cold) and the threshold at 30.7 % and 31.4 % at ss_hot and 29.6 % and 31.7 % at ff_hot on the schematic. It let a 30 % flicker raise an output at ff_cold in three of the four flicker_slow runs, because a 20 Hz loop passes a fifth of the 100 Hz ripple, so the flicker row failed.
+3. 1.05/8: on the extracted core 27.9 % for on and 30.3 % for off at ss_hot, with the slow bandwidth at 13.6 Hz and a 30 % flicker raising nothing at ff_cold.
+
+The leg is 1.05/8. The ON goal is met with little margin and the OFF threshold stays above 28 % at 70 C, so that goal waits on an element with a lower high-pass when hot.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who saw only the specification and the plan. They worked concrete cases through it by hand and reported the faults they could show. A second reading of the plan added one case, and a change to the plan made during the first transistor build (the phase-lead capacitor) was reviewed the same way, as was the plan for drawing, extracting and modelling the core (L1 to L4). The drawn core was later reviewed at a layout review (LR1 to LR3), and the plans for the receptor's margin and the change detector by one more reviewer by hand calculation (M1, S1, D1 to D9), with a 30-sample mismatch run at ss_hot and transient runs of one to two seconds after power-up as evidence. The revised detector plan was then looked at a second time. The first transistor build of the detector added one finding of its own, a race at adapt's rising edge. This table keeps the findings, what was done about each, and the run or test that covers it. Runs named here are ``signoff run signoff/golar.toml`` on the extracted core at the five corners unless the entry says otherwise, with the comparators and latches as schematics on every bench of the channel.
+The plan was reviewed before design work by reviewers who had no part in it and who saw only the specification and the plan. They worked concrete cases through it by hand and reported the faults they could show. A second reading of the plan added one case, and a change to the plan made during the first transistor build (the phase-lead capacitor) was reviewed the same way, as was the plan for drawing, extracting and modelling the core (L1 to L4). The drawn core was later reviewed at a layout review (LR1 to LR3), and the plans for the receptor's margin and the change detector by one more reviewer by hand calculation (M1, S1, D1 to D9), with a 30-sample mismatch run at ss_hot and transient runs of one to two seconds after power-up as evidence. The revised detector plan was then looked at a second time. The first transistor build of the detector added one finding of its own, a race at adapt's rising edge. The plan for flicker, the OFF memory and the slow mode was read by one more reviewer who had no part in it, with the built detector's netlists and figures and scratch runs of the channel as evidence (F1 to F5). This table keeps the findings, what was done about each, and the run or test that covers it. Runs named here are ``signoff run signoff/golar.toml`` on the extracted core at the five corners unless the entry says otherwise, with the comparators and latches as schematics on every bench of the channel.
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +54,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - Change: the phase-lead capacitor. Built as planned, the loop at 20 pA broke into a rail-to-rail limit cycle after the 2 pA to 20 pA step, because the conducting element shunts C2 (design notes). One MIM unit from vf to pd now damps the dim levels. A reviewer outside the change rebuilt it from the plan and confirmed the limit cycle without Clead and none with it at tt, ss 0 C and ff 0 C.
      - Serious
      - Clead of one unit in golar_feedback, C1 of 14 units, six load units on vo.
-     - Function and startup benches at every corner. The planted fault ``lead_cap_to_ground`` must fail the function row.
+     - Function and startup benches at every corner. The planted fault ``lead_cap_to_ground`` must fail the model's overshoot row at 20 pA (it failed the function row until the floating-well element, which conducts too little after the decade step for the loop to oscillate).
    * - Change review, F1. The plan's Q and f0 equations have no phase-lead term. Moving Clead's 206 fF from vf-pd to pd-vss raised the bandwidth at 100 pA by 9.6 % at tt and the overshoot of a +20 % step at 20 pA from 18 % to 61 %, so a model written from the plan's equations would miss the model row's budget and predict ringing that Clead removes.
      - Serious
      - The model solves the nodal equations with Clead between vf and pd, so Clead is in both Cp and A', and its reduced form has the phase-lead term gm Clead/(A' Co Cp) in omega0/Q. Clead is measured on the extracted core, not taken from block runs (see L3).
@@ -74,7 +74,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - L2. A fault planted in the schematic alone tests nothing once the benches simulate the extracted layout.
      - Serious
      - lead_cap_to_ground is planted in spice/golar_feedback.spice and in the MIM field's slot map alike, and its build step draws the core again. The model's fault, now amplifier_bias_quarter, is planted the same way in spice/golar_bias.spice and the Magic script. The layout has its own fault, cascode_gate_on_mirror_bus, planted in the Magic script alone.
-     - Faults of both configurations. lead_cap_to_ground makes the function row read 23 V/dec at tt on the extracted core, and LVS of the patched views still matched in one run outside CI. amplifier_bias_quarter takes the model's bandwidth at 100 pA to 232 Hz at ss_hot (407 Hz at best, ff_cold), and DRC and LVS of its patched views also passed in one run outside CI. cascode_gate_on_mirror_bus fails LVS.
+     - Faults of both configurations. lead_cap_to_ground takes the model's overshoot at 20 pA to 49 % at tt and 51 % at ff_cold on the extracted core (it made the function row read 23 V/dec with the first element), and LVS of the patched views still matched in one run outside CI. amplifier_bias_quarter takes the model's bandwidth at 100 pA to 232 Hz at ss_hot (407 Hz at best, ff_cold), and DRC and LVS of its patched views also passed in one run outside CI. cascode_gate_on_mirror_bus fails LVS.
    * - L3. Block runs of the schematic cannot see the layout capacitance that the model row exists to catch, and the amplifier alone has no Cload.
      - Moderate
      - The model takes every parameter from runs of the flat extracted core. vf and vo are labelled in the top cell so that its probes reach them, also under a layout fault.
@@ -143,3 +143,23 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Serious
      - The set gates are enabled by adapt_b from an inverter that trips lower than the resets let go, so both set gates close before the blanking is released. In scratch runs of the latches alone with a slow adapt ramp (not kept), adapt_b crosses mid supply at 0.59 to 0.66 V, and a reset lets go at 0.70 to 0.91 V.
      - The events and events_tt rows, ss_hot and ff_hot at 20 nA included: 0 wrong outputs at every corner. Design notes, A glitch on on at adapt's rising edge.
+   * - F1. In slow mode, OFF never fires at 70 C. At ss_hot and ff_hot and 1 nA, a -40 % step of the mean relaxed through the element's forward-biased vf junction from -224 mV of out - ref to about -101 mV within 17 ms, so a path that averages over about 15 ms never reached the OFF trip near -110 mV.
+     - Serious
+     - A longer OFF memory when hot. The two expansive elements (one for each direction, 0.42/4) and the adapt switch sit in an n-well of their own that is tied to nothing, so no vf diffusion sits in a driven well. The slow mode also divides every mirror by ten, so the followers rest higher and a darkening is not clipped near vss (design notes, The slow mode).
+     - The memory bench, -40 % and +40 % steps at 1 nA: the share of out - ref left after 50 ms is 77.2 % (ff_hot) to 99.9 % for the darkening and 83.0 % to 99.9 % for the brightening, against 30.0 % and 33.2 % at ff_hot and ss_hot with the first element. The events_slow row, ±40 % and decade steps at 1 nA and 20 nA in slow mode, 0 wrong outputs at every corner, ss_hot and ff_hot included.
+   * - F2. adapt stores the light at the instant it falls. While adapt is high the loop follows a 100 Hz flicker, so C2 keeps a trough or a peak, and a 10 % flicker reads +22 % at the next peak after a release at a trough.
+     - Serious
+     - Every flicker bench releases adapt at a trough and at a peak. The default mode's row is 5 % with a 10 % goal, and the slow mode's 30 % with a 60 % goal. Three releases that store the mean were tried on scratch copies (a replica-biased weak switch and a switch held at zero drive for a few ms before a fast edge) and none met the 10 % goal at every corner without breaking an existing row (design notes, A release that stores the mean).
+     - The flicker_default row (5 %, 0 wrong outputs at every corner) and the flicker_slow row (30 %, 0 wrong outputs at every corner). The stretch rows flicker_default_goal (10 %) and flicker_slow_goal (60 %) are missed and printed. doc/characterisation.md gives the largest flicker that raises nothing in each mode at every corner.
+   * - F3. A filter on out alone leaves ref unfiltered, so in slow mode a brightening of two decades moves ref by 130 mV within 0.2 ms while the filtered out has moved 2 mV, and OFF fires on a brightening.
+     - Serious
+     - No separate filter. slow lowers the amplifier's bias through a second leg of the bias mirror and divides every mirror by ten, so out and ref both come from the slowed receptor.
+     - The events_slow row, whose decade step up must raise on and whose decade step down must raise off, at 1 nA and 20 nA, 0 wrong outputs at every corner. The slow_bandwidth row, 4.9 to 11.3 Hz on ref against 3 to 30 Hz.
+   * - F4. Layout cannot buy the 0.75 % sigma goal, because the kit draws each device's mismatch from its area alone. The comparator gives about 1.0 % of contrast and the two followers 0.74 %.
+     - Moderate
+     - The followers were drawn again as one interdigitated pair with dummies at four times the area (nfet_01v8_lvt 20/2, two 10/2 fingers each), which took their offset to 1.14 mV sigma over 30 samples at tt (0.27 % of contrast, a scratch deck of the two followers on the schematic). The comparators are resized for the 0.75 % goal when they are drawn.
+     - The threshold sigma rows at tt over 30 samples, each light level under its own name: on 0.87 % at 1 nA and 0.85 % at 20 nA, off 0.62 % and 0.55 %, against 1.5 %. The range goal, 287 mV worst (ff_hot) against 250 mV.
+   * - F5. A filter's capacitor of 4.5 pF on out slows its falling edge to about 1.1 V/ms in the default mode.
+     - Minor
+     - Gone with F3, since there is no filter.
+     - The netlists: out carries only the follower, the comparators' inputs and the bench's 0.5 pF. The bandwidth and latency rows in the default mode (805 Hz and 0.33 ms worst).

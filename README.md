@@ -4,7 +4,7 @@ GOLAR is one channel of a light-change detector for SKY130, built from 1.8 V dev
 
 The receptor is the adaptive circuit of Delbruck's thesis (Investigations of Analog VLSI Visual Transduction and Motion Processing, chapter 2): a feedback transistor from the photodiode node, a cascoded inverting amplifier, and a MIM capacitive divider with the expansive element across its upper capacitor, which sets the gain. The detector needs no memory of its own. It compares the output with a copy of the receptor's adapted level, so the receptor's adaptation is what it remembers, and two comparators and two latches turn the difference into events.
 
-The channel is hand-written SPICE for ngspice. The receptor core is drawn in Magic from the kit's device generators, while the comparators and latches are schematics with estimated wire loads and are not drawn yet. Every bench of the channel simulates the extracted core with the schematic detector at five corners. A Python model of the receptor loop takes its parameters from open-loop runs of the same extracted core and agrees with it within 2.7 % on bandwidth at 100 pA. The datasheet is [doc/datasheet.md](doc/datasheet.md).
+The channel is hand-written SPICE for ngspice. The receptor core is drawn in Magic from the kit's device generators, while the comparators and latches are schematics with estimated wire loads and are not drawn yet. Every channel bench simulates the extracted core with the schematic detector at five corners, and three benches take the core alone. A slow mode, selected by the input slow, lowers the receptor's bandwidth to about 10 Hz so that the channel tolerates the flicker of mains lighting. A Python model of the receptor loop takes its parameters from open-loop runs of the same extracted core and agrees with it within 3.5 % on bandwidth at 100 pA. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -52,12 +52,28 @@ Each comparator sets a latch, and the first event wins. For on, the set gate is 
 
 on and off are active high, swing rail to rail and stay high until adapt is raised. A microcontroller uses them as follows:
 
-1. After power-up, wait until the receptor has started (30 ms in the benches) and raise adapt once for 5 ms. The latches can come up in either state, and this clears them.
+1. After power-up, wait until the receptor has started (30 ms in the benches) and raise adapt once for 5 ms. The core holds its own adapt switch closed for the first 2.4 to 3.1 ms after the supply ramp, so the receptor is adapted by then, but the latches can come up in either state and this pulse clears them.
 2. Sleep with a wake on the rising edge of on or off.
 3. After waking, read on and off. on means the light rose and off means it fell. The other output stays low, because the first event blanks it.
-4. Raise adapt for 5 ms. This clears both latches, holds them clear while adapt is high, and re-arms the channel at the present light.
+4. Raise adapt again. This clears both latches, holds them clear while adapt is high, and re-arms the channel at the present light.
 
-A change of about 20 % of the light in either direction fires. A change slower than the receptor's memory does not fire. The ramp row requires a ±40 % change over 5 ms at 1 nA to raise the right output. How long the memory lasts depends on the direction and the temperature. In the detector's planning runs (not repeated on this build), a +40 % step on the retuned core kept most of its transient for seconds at tt, but a -40 % step at 70 C decayed in tens of ms through the element's junction. A darkening slower than a few tens of ms is therefore missed when hot.
+A change of about 20 % of the light in either direction fires. A change slower than the receptor's memory does not fire. The memory bench reads how much of a ±40 % step at 1 nA is left 50 ms after it, and it is at least 70 % at every corner in both directions (README results, memory rows). The element that forgets a change sits in a floating n-well, so a darkening is held about as long as a brightening, also at 70 C.
+
+### Default and slow mode
+
+slow selects between two modes. Change it only while adapt is high.
+
+| | Default mode (slow low) | Slow mode (slow high) |
+|---|---|---|
+| Receptor bandwidth | about 1 kHz at 100 pA | 3 to 30 Hz at every light level (slow_bandwidth row) |
+| Adapt pulse | 5 ms | 40 ms, and 40 ms after slow rises |
+| 100 Hz flicker that raises nothing, every corner | 5 % (flicker_default row) | 30 % (flicker_slow row) |
+| Step that fires, every corner | 10 to 35 % (threshold rows) | 10 to 35 % (threshold_slow rows) |
+| Time to an event after a ±40 % step | well under 3 ms (latency row) | within 60 ms (events_slow row) |
+
+Use the default mode under daylight or steady light, where its sub-ms latency is worth having. Under mains lighting the light flickers at twice the mains frequency. About 10 % of flicker is usual under incandescent lamps, 30 % under fluorescent lamps on magnetic ballasts, and up to 100 % under cheap LED lamps. adapt stores the light of the instant it falls, so in the default mode a flicker near 10 % can raise an output when adapt falls at a trough or a peak. In slow mode the receptor itself averages the light, and out and ref both come from the slowed loop. Each mode's largest flicker that raises nothing, the slowest ramp that still fires and the shortest adapt pulse that re-arms, at every corner, are in doc/characterisation.md (`make characterise`).
+
+In slow mode every mirror of the core runs at a tenth of its current and the amplifier at tens of pA, so the loop settles in tens of ms. adapt must then stay high for 40 ms, both for a re-arm and after slow rises, and 10 ms after slow falls. A change of light while adapt is high is lost in either mode.
 
 ## Blocks
 
@@ -96,7 +112,7 @@ ref and ibias are ports of golar_core and nets inside the channel. ref is vf thr
 
 The core is 138.8 x 98.8 um inside its prBoundary. The comparators and latches are not drawn yet, so the core is the only layout. The picture is generated by `make plot-layout` (layout/plot.py) from the GDS that `make layout` draws, with the pins at the edge and a 20 um scale bar.
 
-The photodiode is meant to sit north of the core, where pd and pd_amp leave side by side at the north-west corner of the MIM field. out and ref leave together at the south-west corner, away from the bias pins, and iref, ibias and adapt leave on the west edge beside the mirror and the adapt inverter. vdd and vss are straps on met4 along the north and south edges.
+The photodiode is meant to sit north of the core, where pd and pd_amp leave side by side at the north-west corner of the MIM field. out and ref leave together at the south-west corner, away from the bias pins, and iref, ibias, adapt and slow leave on the west edge beside the mirror and the adapt gate. vdd and vss are straps on met4 along the north and south edges.
 
 A vss plane on met5 covers the whole core, because the photodiode is the only part of the die meant to see light. Light on the element's vf junction would add to the current that sets the adaptation. Nothing else is on met5, and vf stays on met4 and below, under the plane. The plane adds about 135 fF to vf and 63 fF to vo, which C1 of 12 units allows for. layout/shield.py (KLayout's Python module) reports any device, well or MIM area that the plane leaves uncovered, any met5 off the vss plane, and any port whose pin does not reach the boundary, and the drawn block's configuration holds all three to zero.
 
@@ -112,18 +128,18 @@ D L 1 L 1 L D
 D D D D D D D      north row first
 ```
 
-The transistors sit west of the field. The mirror row holds the bias reference, the amplifier bias, the cascode sink and the two follower sinks side by side with one orientation. The row above holds the amplifier input and cascode, the cascode follower, the stack and the output and reference followers side by side, and the pfet load pair sits above it. The feedback transistor sits on the field's vf line, and the expansive element and the adapt switch sit above it in their own n-well at vo, with one vf diffusion between their gates. The adapt inverter is in the north-west corner. Every ptap is on vss.
+The transistors sit west of the field. The mirror row holds the bias reference, the amplifier bias, the cascode sink and the two follower sinks side by side with one orientation. The row above holds the amplifier input and cascode, the cascode follower, the stack and the slow leg's amplifier device, and the pfet load pair sits above it with the two bias switches and slow's inverter to its east. The output and reference followers are one row above the load pair, drawn as one interdigitated pair with a shorted dummy at each end (dummy, out, ref, ref, out, dummy, each follower two 10/2 fingers), because their offset adds to every threshold. The nine reference units that slow switches in form a 3 x 3 block with one orientation east of the power-up capacitor. They are not beside the reference, for lack of room in the mirror row, so a gradient along the die would act on the 1:10 division, which the kit's mismatch model does not see. The feedback transistor sits on the field's vf line, and the two expansive elements and the adapt switch sit above it in an n-well of their own, which carries a tap with a metal pad joined to nothing (the net well). The adapt NOR, the power-up capacitor and its sink are in the north-west corner. Every ptap is on vss, and nothing is drawn outside the prBoundary.
 
 Extraction is capacitance only. The drawn core puts these loads on the loop nodes (`signoff extract signoff/golar_core.toml`):
 
 | Net | Total wiring | To vss |
 |---|---|---|
-| pd | 48.2 fF | 26.2 fF |
-| pd_amp | 22.9 fF | 18.0 fF |
-| vf | 312 fF | 277 fF |
-| vo | 202 fF | 184 fF |
-| out | 14.0 fF | 6.7 fF |
-| ref | 15.2 fF | 6.2 fF |
+| pd | 49.0 fF | 26.1 fF |
+| pd_amp | 23.9 fF | 17.6 fF |
+| vf | 321 fF | 283 fF |
+| vo | 212 fF | 186 fF |
+| out | 24.8 fF | 10.2 fF |
+| ref | 25.9 fF | 8.9 fF |
 
 Magic counts about 9.5 fF between the plates of every 10 um MIM unit (met4 over the unit's own met3 bottom plate, with the capm plate between them; see doc/design_notes.rst). Of the 11.2 fF from vo to vf, 1.7 fF lies outside C2, under the 2 fF that the layout rules allow.
 
@@ -134,77 +150,98 @@ The table below is generated by `make results` (datasheet/rows.py) from the spec
 <!-- results: generated by make results (datasheet/rows.py) from signoff run; do not edit -->
 | Row | Limit | Worst | Where | Margin | Range | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Whole channel adapts and responds from 20 pA to 20 nA, per decade of diode current, typical | 0.5 to 1.5 V/dec | 0.785 V/dec | tt | 0.285 V/dec | 0.785 to 1.04 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Whole channel adapts and responds from 20 pA to 20 nA, per decade of diode current | 0.5 to 1.5 V/dec | 0.710 V/dec | ss_cold | 0.210 V/dec | 0.710 to 1.16 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Transient gain at 1 nA per decade of light, extracted layout | 0.5 to 1.5 V/dec | 0.938 V/dec | ss_cold | 0.438 V/dec | 0.938 to 1.04 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Transient gain at 1 nA per decade of light, mismatch | 0.5 to 1.5 V/dec | 1.04 V/dec | tt sample 9 | 0.460 V/dec | 1.03 to 1.04 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Small-signal -3 dB bandwidth at 100 pA, extracted layout | 500 Hz or more | 825 Hz | ss_cold | 325 Hz | 825 to 1222 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Overshoot on a +20 % step at 100 pA | 25 % or less | 15.4 % | ff_cold | 9.62 points | 6.70 to 15.4 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Overshoot on a +20 % step at 20 nA | 25 % or less | 0 % | tt | 25.0 points | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| RMS contrast noise, 1 Hz to 10 kHz, at 100 pA | 1 % or less | 0.781 % | ff_hot | 0.219 points | 0.368 to 0.781 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Adapted output distance from either rail, 20 pA to 20 nA | 200 mV or more | 278 mV | ff_hot | 78.0 mV | 278 to 1543 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Supply current with the bench bias, typical | 1000 nA or less | 61.3 nA | tt | 939 nA | 61.3 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Receptor loop phase margin at 20 pA, 100 pA, 1 nA and 20 nA | 15 deg or more | 53.8 deg | ff_cold | 38.8 deg | 53.8 to 89.8 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Time from a supply ramp until the channel is in its operating window, at 20 pA and 20 nA | 50 ms or less | 2.91 ms | ss_cold | 47.1 ms | 0.533 to 2.91 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Model bandwidth at 100 pA against the extracted transistors | -20 to 20 % | 2.66 % | ff_hot | 17.3 points | 1.60 to 2.66 | model against extracted layout | met |
-| Overshoot on a -20 % step at 100 pA | 25 % or less | 16.4 % | ff_cold | 8.57 points | 8.08 to 16.4 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Overshoot on a -20 % step at 20 nA | 25 % or less | 0.329 % | ff_hot | 24.7 points | 0 to 0.329 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Small-signal -3 dB bandwidth at 100 pA, mismatch | 500 Hz or more | 807 Hz | tt sample 25 | 307 Hz | 807 to 860 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Small-signal -3 dB bandwidth at 100 pA, mismatch at ss_hot | 500 Hz or more | 961 Hz | ss_hot sample 25 | 461 Hz | 961 to 1039 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Small-signal -3 dB bandwidth at 100 pA, mismatch at ss_cold | 500 Hz or more | 803 Hz | ss_cold sample 25 | 303 Hz | 803 to 860 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Overshoot on a -20 % step at 100 pA, mismatch at ff_cold | 25 % or less | 16.5 % | ff_cold sample 24 | 8.50 points | 16.3 to 16.5 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Overshoot on a +20 % step at 100 pA, mismatch | 25 % or less | 13.6 % | tt sample 11 | 11.4 points | 13.3 to 13.6 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Overshoot on a -20 % step at 100 pA, mismatch | 25 % or less | 14.5 % | tt sample 22 | 10.5 points | 14.3 to 14.5 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Model bandwidth at 100 pA | 500 Hz or more | 837 Hz | ss_cold | 337 Hz | 837 to 1253 | model, from the extracted layout | met |
-| Model overshoot on a +20 % step at 20 pA | 25 % or less | 13.0 % | ff_hot | 12.0 points | 4.58 to 13.0 | model, from the extracted layout | met |
-| Model overshoot on a -20 % step at 20 pA | 25 % or less | 13.3 % | ff_hot | 11.7 points | 2.03 to 13.3 | model, from the extracted layout | met |
-| out - ref 1 ms after a 5 ms adapt pulse, from power-up, at 20 pA and 20 nA | 5 mV or less | 2.35 mV | tt | 2.65 mV | 0.579 to 2.35 | extracted layout | met |
+| Whole channel adapts and responds from 20 pA to 20 nA, per decade of diode current, typical | 0.5 to 1.5 V/dec | 0.800 V/dec | tt | 0.300 V/dec | 0.800 to 1.05 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Whole channel adapts and responds from 20 pA to 20 nA, per decade of diode current | 0.5 to 1.5 V/dec | 0.725 V/dec | ss_cold | 0.225 V/dec | 0.725 to 1.15 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Transient gain at 1 nA per decade of light, extracted layout | 0.5 to 1.5 V/dec | 1.06 V/dec | tt | 0.444 V/dec | 0.954 to 1.06 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Transient gain at 1 nA per decade of light, mismatch | 0.5 to 1.5 V/dec | 1.06 V/dec | tt sample 7 | 0.443 V/dec | 1.05 to 1.06 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Small-signal -3 dB bandwidth at 100 pA, extracted layout | 500 Hz or more | 805 Hz | tt | 305 Hz | 805 to 1166 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Overshoot on a +20 % step at 100 pA | 25 % or less | 15.0 % | ff_cold | 9.96 points | 6.21 to 15.0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Overshoot on a +20 % step at 20 nA | 25 % or less | 0.161 % | ff_hot | 24.8 points | 0 to 0.161 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| RMS contrast noise, 1 Hz to 10 kHz, at 100 pA | 1 % or less | 0.755 % | ff_hot | 0.245 points | 0.363 to 0.755 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Adapted output distance from either rail, 20 pA to 20 nA | 200 mV or more | 287 mV | ff_hot | 86.6 mV | 287 to 1535 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Supply current with the bench bias, typical | 1000 nA or less | 60.2 nA | tt | 940 nA | 60.2 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Receptor loop phase margin at 20 pA, 100 pA, 1 nA and 20 nA | 15 deg or more | 54.2 deg | ff_cold | 39.2 deg | 54.2 to 89.8 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Time from a supply ramp until the channel is in its operating window, at 20 pA and 20 nA | 50 ms or less | 0.788 ms | ss_cold | 49.2 ms | 0.481 to 0.788 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Model bandwidth at 100 pA against the extracted transistors | -20 to 20 % | 3.48 % | ff_hot | 16.5 points | 1.97 to 3.48 | model against extracted layout | met |
+| Overshoot on a -20 % step at 100 pA | 25 % or less | 16.2 % | ff_cold | 8.76 points | 7.48 to 16.2 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Overshoot on a -20 % step at 20 nA | 25 % or less | 0.000348 % | ff_cold | 25.0 points | 0 to 0.000348 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Small-signal -3 dB bandwidth at 100 pA, mismatch | 500 Hz or more | 770 Hz | tt sample 21 | 270 Hz | 770 to 852 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Small-signal -3 dB bandwidth at 100 pA, mismatch at ss_hot | 500 Hz or more | 902 Hz | ss_hot sample 23 | 402 Hz | 902 to 1024 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Small-signal -3 dB bandwidth at 100 pA, mismatch at ss_cold | 500 Hz or more | 768 Hz | ss_cold sample 21 | 268 Hz | 768 to 856 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Overshoot on a -20 % step at 100 pA, mismatch at ff_cold | 25 % or less | 16.3 % | ff_cold sample 22 | 8.69 points | 16.0 to 16.3 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Overshoot on a +20 % step at 100 pA, mismatch | 25 % or less | 13.4 % | tt sample 10 | 11.6 points | 12.9 to 13.4 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Overshoot on a -20 % step at 100 pA, mismatch | 25 % or less | 14.3 % | tt sample 22 | 10.7 points | 14.0 to 14.3 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Model bandwidth at 100 pA | 500 Hz or more | 823 Hz | ss_cold | 323 Hz | 823 to 1218 | model, from the extracted layout | met |
+| Model overshoot on a +20 % step at 20 pA | 25 % or less | 12.6 % | ff_hot | 12.4 points | 4.62 to 12.6 | model, from the extracted layout | met |
+| Model overshoot on a -20 % step at 20 pA | 25 % or less | 12.9 % | ff_hot | 12.1 points | 2.08 to 12.9 | model, from the extracted layout | met |
+| out - ref 1 ms after a 5 ms adapt pulse, from power-up, at 20 pA and 20 nA | 5 mV or less | 2.41 mV | ff_hot | 2.59 mV | 0.546 to 2.41 | extracted layout | met |
+| Power-up pulse: adapt_b rises after a 100 us supply ramp, at 20 pA and 20 nA | 1 to 20 ms | 2.45 ms | ff_cold | 1.45 ms | 2.45 to 3.15 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| -40 % light step at 1 nA, share of the transient left after 50 ms | 70 % or more | 77.2 % | ff_hot | 7.22 points | 77.2 to 99.9 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic (stretch) |
+| +40 % light step at 1 nA, share of the transient left after 50 ms | 70 % or more | 83.0 % | ff_hot | 13.0 points | 83.0 to 99.9 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic (stretch) |
 | +-40 % pulses raise the right output until adapt, +-5 % raise nothing, at 1 nA and 20 nA, typical | 0 or less | 0 | tt | 0 | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
 | +-40 % pulses raise the right output until adapt, +-5 % raise nothing, at 1 nA and 20 nA | 0 or less | 0 | tt | 0 | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Smallest light step that raises on, at 1 nA and 20 nA | 10 to 35 % | 19.4 % | ss_hot | 9.41 points | 19.4 to 23.6 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Smallest light step down that raises off, in magnitude, at 1 nA and 20 nA | 10 to 35 % | 19.8 % | tt | 9.77 points | 19.8 to 24.0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Smallest light step that raises on, at 1 nA and 20 nA, mismatch | 10 to 35 % | 18.0 % | tt sample 20 | 8.01 points | 18.0 to 22.6 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Smallest light step down that raises off, in magnitude, at 1 nA and 20 nA, mismatch | 10 to 35 % | 18.0 % | tt sample 6 | 8.01 points | 18.0 to 22.2 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Smallest light step that raises on, at 1 nA and 20 nA | 10 to 35 % | 19.1 % | ff_hot | 9.06 points | 19.1 to 23.6 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Smallest light step down that raises off, in magnitude, at 1 nA and 20 nA | 10 to 35 % | 19.1 % | tt | 9.06 points | 19.1 to 23.3 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Smallest light step that raises on, at 1 nA and 20 nA, mismatch | 10 to 35 % | 16.6 % | tt sample 18 | 6.60 points | 16.6 to 21.5 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Smallest light step down that raises off, in magnitude, at 1 nA and 20 nA, mismatch | 10 to 35 % | 18.0 % | tt sample 20 | 8.01 points | 18.0 to 21.5 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Threshold of on at 1 nA, sigma over mismatch at typical | 1.5 % or less | 0.868 % | tt, sigma of 30 samples | 0.632 points | 0.868 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Threshold of on at 20 nA, sigma over mismatch at typical | 1.5 % or less | 0.848 % | tt, sigma of 30 samples | 0.652 points | 0.848 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Threshold of off at 1 nA, sigma over mismatch at typical | 1.5 % or less | 0.615 % | tt, sigma of 30 samples | 0.885 points | 0.615 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Threshold of off at 20 nA, sigma over mismatch at typical | 1.5 % or less | 0.551 % | tt, sigma of 30 samples | 0.949 points | 0.551 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
 | A +-40 % change of light over 5 ms at 1 nA raises the right output | 0 or less | 0 | tt | 0 | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Latency from a +100 % light step at 100 pA to on | 3 ms or less | 0.316 ms | ss_hot | 2.68 ms | 0.186 to 0.316 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Latency from a +100 % light step at 100 pA to on | 3 ms or less | 0.326 ms | ss_hot | 2.67 ms | 0.186 to 0.326 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
 | A +-50 mV supply step with 10 us edges, at 1 nA and 20 pA, raises neither output | 0 or less | 0 | tt | 0 | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
 | After a 100 us supply ramp and adapt held 5 ms from 30 ms, on and off low from 40 to 100 ms, at 20 pA and 20 nA | 0 or less | 0 | tt | 0 | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
 | Adapt held 5 ms clears on after a +40 % step at 1 nA, and neither output rises in the 100 ms after | 0 or less | 0 | tt | 0 | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Small-signal -3 dB bandwidth in slow mode at 100 pA and 20 nA | 3 to 30 Hz | 4.86 Hz | ss_hot | 1.86 Hz | 4.86 to 11.3 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| In slow mode, +-40 % and decade steps raise the right output within 60 ms until adapt, +-5 % raise nothing, at 1 nA and 20 nA | 0 or less | 0 | tt | 0 | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Smallest light step that raises on in slow mode, at 1 nA and 20 nA | 10 to 35 % | 28.9 % | ss_hot | 6.09 points | 18.4 to 28.9 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Smallest light step down that raises off in slow mode, in magnitude, at 1 nA and 20 nA | 10 to 35 % | 31.7 % | ss_hot | 3.28 points | 18.4 to 31.7 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| slow raised and lowered while adapt is high at 1 nA, and neither output rises in the 100 ms after adapt falls | 0 or less | 0 | tt | 0 | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| 100 Hz flicker of 5 % raises neither output for 300 ms after adapt falls at a trough or a peak, at 100 pA and 20 nA | 0 or less | 0 | tt | 0 | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| 100 Hz flicker of 10 % raises neither output for 300 ms after adapt falls at a trough or a peak, at 100 pA and 20 nA | 0 or less | 1.00 | tt | -1.00 | 0 to 1.00 | extracted layout, with golar_comparators and golar_latches as schematic | missed on the schematic (stretch) |
+| Slow mode, 100 Hz flicker of 30 % raises neither output for 300 ms after adapt falls at a trough or a peak, at 100 pA and 20 nA | 0 or less | 0 | tt | 0 | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
+| Slow mode, 100 Hz flicker of 60 % raises neither output for 300 ms after adapt falls at a trough or a peak, at 100 pA and 20 nA | 0 or less | 1.00 | ff_cold | -1.00 | 0 to 1.00 | extracted layout, with golar_comparators and golar_latches as schematic | missed on the schematic (stretch) |
 
 From `signoff run signoff/golar.toml`.
 
-Goals of `signoff run signoff/golar.toml` (24 of 24 met):
+Goals of `signoff run signoff/golar.toml` (27 of 29 met):
 
 | Goal on the row | Target | Figure | Margin | Status |
 |---|---|---|---|---|
-| Small-signal -3 dB bandwidth at 100 pA, extracted layout | 750 Hz or more | 825 Hz | 75.5 Hz | pass |
-| Small-signal -3 dB bandwidth at 100 pA, mismatch | 600 Hz or more | 807 Hz | 207 Hz | pass |
-| Small-signal -3 dB bandwidth at 100 pA, mismatch at ss_hot | 600 Hz or more | 961 Hz | 361 Hz | pass |
-| Small-signal -3 dB bandwidth at 100 pA, mismatch at ss_cold | 600 Hz or more | 803 Hz | 203 Hz | pass |
-| Overshoot on a +20 % step at 100 pA | 20 % or less | 15.4 % | 4.62 points | pass |
-| Overshoot on a -20 % step at 100 pA | 20 % or less | 16.4 % | 3.57 points | pass |
-| Overshoot on a +20 % step at 20 nA | 20 % or less | 0 % | 20.0 points | pass |
-| Overshoot on a -20 % step at 20 nA | 20 % or less | 0.329 % | 19.7 points | pass |
-| Overshoot on a +20 % step at 100 pA, mismatch | 20 % or less | 13.6 % | 6.39 points | pass |
-| Overshoot on a -20 % step at 100 pA, mismatch | 20 % or less | 14.5 % | 5.51 points | pass |
-| Overshoot on a -20 % step at 100 pA, mismatch at ff_cold | 20 % or less | 16.5 % | 3.50 points | pass |
-| Model overshoot on a +20 % step at 20 pA | 20 % or less | 13.0 % | 7.03 points | pass |
-| Model overshoot on a -20 % step at 20 pA | 20 % or less | 13.3 % | 6.68 points | pass |
-| RMS contrast noise, 1 Hz to 10 kHz, at 100 pA | 0.9 % or less | 0.781 % | 0.119 points | pass |
-| Adapted output distance from either rail, 20 pA to 20 nA | 250 mV or more | 278 mV | 28.0 mV | pass |
-| Supply current with the bench bias, typical | 100 nA or less | 61.3 nA | 38.7 nA | pass |
-| Smallest light step that raises on, at 1 nA and 20 nA | 14 % or more | 19.4 % | 5.41 points | pass |
-| Smallest light step that raises on, at 1 nA and 20 nA | 28 % or less | 19.4 % | 8.59 points | pass |
-| Smallest light step down that raises off, in magnitude, at 1 nA and 20 nA | 14 % or more | 19.8 % | 5.77 points | pass |
-| Smallest light step down that raises off, in magnitude, at 1 nA and 20 nA | 28 % or less | 19.8 % | 8.23 points | pass |
-| Smallest light step that raises on, at 1 nA and 20 nA, mismatch | 14 % or more | 18.0 % | 4.01 points | pass |
-| Smallest light step that raises on, at 1 nA and 20 nA, mismatch | 28 % or less | 18.0 % | 9.99 points | pass |
+| Small-signal -3 dB bandwidth at 100 pA, extracted layout | 750 Hz or more | 805 Hz | 54.9 Hz | pass |
+| Small-signal -3 dB bandwidth at 100 pA, mismatch | 600 Hz or more | 770 Hz | 170 Hz | pass |
+| Small-signal -3 dB bandwidth at 100 pA, mismatch at ss_hot | 600 Hz or more | 902 Hz | 302 Hz | pass |
+| Small-signal -3 dB bandwidth at 100 pA, mismatch at ss_cold | 600 Hz or more | 768 Hz | 168 Hz | pass |
+| Overshoot on a +20 % step at 100 pA | 20 % or less | 15.0 % | 4.96 points | pass |
+| Overshoot on a -20 % step at 100 pA | 20 % or less | 16.2 % | 3.76 points | pass |
+| Overshoot on a +20 % step at 20 nA | 20 % or less | 0.161 % | 19.8 points | pass |
+| Overshoot on a -20 % step at 20 nA | 20 % or less | 0.000348 % | 20.0 points | pass |
+| Overshoot on a +20 % step at 100 pA, mismatch | 20 % or less | 13.4 % | 6.61 points | pass |
+| Overshoot on a -20 % step at 100 pA, mismatch | 20 % or less | 14.3 % | 5.71 points | pass |
+| Overshoot on a -20 % step at 100 pA, mismatch at ff_cold | 20 % or less | 16.3 % | 3.69 points | pass |
+| Model overshoot on a +20 % step at 20 pA | 20 % or less | 12.6 % | 7.44 points | pass |
+| Model overshoot on a -20 % step at 20 pA | 20 % or less | 12.9 % | 7.08 points | pass |
+| RMS contrast noise, 1 Hz to 10 kHz, at 100 pA | 0.9 % or less | 0.755 % | 0.145 points | pass |
+| Adapted output distance from either rail, 20 pA to 20 nA | 250 mV or more | 287 mV | 36.6 mV | pass |
+| Supply current with the bench bias, typical | 100 nA or less | 60.2 nA | 39.8 nA | pass |
+| -40 % light step at 1 nA, share of the transient left after 50 ms | 70 % or more | 77.2 % | 7.22 points | pass |
+| Smallest light step that raises on, at 1 nA and 20 nA | 14 % or more | 19.1 % | 5.06 points | pass |
+| Smallest light step that raises on, at 1 nA and 20 nA | 28 % or less | 19.1 % | 8.94 points | pass |
+| Smallest light step down that raises off, in magnitude, at 1 nA and 20 nA | 14 % or more | 19.1 % | 5.06 points | pass |
+| Smallest light step down that raises off, in magnitude, at 1 nA and 20 nA | 28 % or less | 19.1 % | 8.94 points | pass |
+| Smallest light step that raises on, at 1 nA and 20 nA, mismatch | 14 % or more | 16.6 % | 2.60 points | pass |
+| Smallest light step that raises on, at 1 nA and 20 nA, mismatch | 28 % or less | 16.6 % | 11.4 points | pass |
 | Smallest light step down that raises off, in magnitude, at 1 nA and 20 nA, mismatch | 14 % or more | 18.0 % | 4.01 points | pass |
 | Smallest light step down that raises off, in magnitude, at 1 nA and 20 nA, mismatch | 28 % or less | 18.0 % | 9.99 points | pass |
+| Smallest light step that raises on in slow mode, at 1 nA and 20 nA | 14 % or more | 28.9 % | 14.9 points | pass |
+| Smallest light step that raises on in slow mode, at 1 nA and 20 nA | 28 % or less | 28.9 % | -0.906 points | fail |
+| Smallest light step down that raises off in slow mode, in magnitude, at 1 nA and 20 nA | 14 % or more | 31.7 % | 17.7 points | pass |
+| Smallest light step down that raises off in slow mode, in magnitude, at 1 nA and 20 nA | 28 % or less | 31.7 % | -3.72 points | fail |
 
 | Row | Limit | Worst | Where | Margin | Range | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Transient gain at 1 nA per decade of light, extracted core | 0.5 to 1.5 V/dec | 0.938 V/dec | ss_cold | 0.438 V/dec | 0.938 to 1.04 | extracted layout | met |
+| Transient gain at 1 nA per decade of light, extracted core | 0.5 to 1.5 V/dec | 1.05 V/dec | tt | 0.449 V/dec | 0.950 to 1.05 | extracted layout | met |
 | Device, well and MIM area not covered by the vss plane on met5 | 0 um2 or less | 0 um2 | tt | 0 um2 | 0 | drawn layout, geometry | met |
 | Area on met5 that is not the vss plane | 0 um2 or less | 0 um2 | tt | 0 um2 | 0 | drawn layout, geometry | met |
 | Ports whose pin shape does not reach the prBoundary | 0 or less | 0 | tt | 0 | 0 | drawn layout, geometry | met |
@@ -230,7 +267,7 @@ A threshold search that cannot start prints its bound (0, 5 or 50) instead of a 
 
 ### Model
 
-model/receptor.py writes the loop as Kirchhoff's current law at pd, vf and vo, with the phase-lead capacitor between vf and pd, the dark current at every level, the follower as one pole, and the noise of the light and dark currents, the feedback transistor and the amplifier. model/extract.py takes every parameter from open-loop runs of the extracted core at the corner and light level: two DC sweeps of the feedback transistor with pd held and vf forced, three .ac runs that drive one of pd, vf and vo with the other two held, and a .noise run with pd fed by a noiseless current. The model bench (`python3 -m model.bench`, a command bench of signoff/golar.toml) runs them at 100 pA and 20 pA with its own closed-loop .ac of the extracted core at 100 pA, without the detector. The model's bandwidth is 1.6 % to 2.7 % above the core's at the five corners. `make model-sweep` runs the model and the extracted core at ten levels from 20 pA to 20 nA at each corner, outside CI, into build/model/. At all 50 levels bandwidth agrees within 4.2 %, gain within 3.8 %, overshoot within 0.5 points and contrast noise within 1.9 %. On the core before the retune and the redraw the same sweep agreed within 0.2 % on bandwidth, and the model now reads the gain about 3.3 % low at every level, which we have not traced yet. The datasheet's Model section gives the equations, the parameters and what the model leaves out.
+model/receptor.py writes the loop as Kirchhoff's current law at pd, vf and vo, with the phase-lead capacitor between vf and pd, the dark current at every level, the follower as one pole, and the noise of the light and dark currents, the feedback transistor and the amplifier. model/extract.py takes every parameter from open-loop runs of the extracted core at the corner and light level: two DC sweeps of the feedback transistor with pd held and vf forced, three .ac runs that drive one of pd, vf and vo with the other two held, and a .noise run with pd fed by a noiseless current. The model bench (`python3 -m model.bench`, a command bench of signoff/golar.toml) runs them at 100 pA and 20 pA with its own closed-loop .ac of the extracted core at 100 pA, without the detector. The model's bandwidth is 2.0 % to 3.5 % above the core's at the five corners. `make model-sweep` runs the model and the extracted core at ten levels from 20 pA to 20 nA at each corner, outside CI, into build/model/. On the core before the floating-well element and the slow leg, at all 50 levels bandwidth agreed within 4.2 %, gain within 3.8 %, overshoot within 0.5 points and contrast noise within 1.9 %, and the model read the gain about 3.3 % low at every level. The sweep has not been run again on the present core. The datasheet's Model section gives the equations, the parameters and what the model leaves out.
 
 ### Crossings
 
@@ -263,7 +300,7 @@ Rows held at some corners only are not compared: function_tt, supply, events_tt.
 
 ## Running it
 
-The project needs ngspice, Magic, netgen and KLayout, the sky130A kit under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, and the sign-off command `signoff`, which is installed on the project's machines and is the project's sign-off. While an item that fails stands in signoff/pending, the verdict is SIGNOFF OPEN.
+The project needs ngspice, Magic, netgen and KLayout, the sky130A kit under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, and the sign-off command `signoff`, which is installed on the project's machines and is the project's sign-off. A configuration whose only failures are items listed in signoff/pending ends in SIGNOFF OPEN, and one with nothing failing ends in SIGNOFF PASS even when signoff/pending lists parts not built yet (such as detector_layout).
 
 On a fresh machine, the first two commands need nothing run before them. Each installs the packages of requirements.txt (once, recorded in build/packages.stamp) and draws the core it reads.
 
@@ -277,20 +314,21 @@ make crossings   # every bench once at each crossing, outside CI, into doc/cross
 make model-sweep # the model and the extracted core from 20 pA to 20 nA at each corner, into build/model/
 make datasheet   # the datasheet's curves, its row table and the README's results, after make signoff and make model-sweep
 make plot-layout # the layout picture, with $PYTHON_EXE (KLayout's Python module)
+make characterise # flicker, ramp and adapt-pulse limits of each mode at each corner, outside CI, into doc/characterisation.md
 ```
 
 The last line of each configuration's `signoff run` is its verdict, and only SIGNOFF PASS is signed off. `make signoff` prints every configuration's verdict line at the end (for example `signoff/golar.toml: SIGNOFF PASS golar: ...`) and fails unless both are SIGNOFF PASS, so SIGNOFF OPEN, FAIL, ERROR or a run with no verdict line fails it although `signoff run` exits 0 on OPEN. The full output of each run is kept in build/logs/.
 
-The long targets print one line per finished run (bench, corner, ok or failed, seconds) and keep signoff's output in each run's folder. `make crossings` runs `CROSSING_WORKERS` runs at a time (4 by default) and `make model-sweep` runs `MODEL_WORKERS` corners at a time (3 by default), for example `make crossings CROSSING_WORKERS=2` on a shared machine.
+The long targets print one line per finished run (bench, corner, ok or failed, seconds) and keep signoff's output in each run's folder. `make crossings` runs `CROSSING_WORKERS` runs at a time (4 by default) and `make model-sweep` runs `MODEL_WORKERS` corners at a time (3 by default), for example `make crossings CROSSING_WORKERS=2` on a shared machine. `make characterise` takes `CHARACTERISE_WORKERS` (3 by default), and `signoff run` itself takes `-j N` for the number of simulations at once, for example `signoff run signoff/golar.toml -j 3`.
 
 `.ci/run` installs the packages, runs `make check`, draws the core, runs `signoff run` on each configuration and prints signoff/pending.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/golar.toml | models | every row of the specification and the project's own rows, on benches of the whole channel (extracted core, schematic comparators and latches), the adapt bench and the model bench; the faults lead_cap_to_ground, amplifier_bias_quarter and on_ratio_on_wrong_side |
+| signoff/golar.toml | models | every row of the specification and the project's own rows, on benches of the whole channel (extracted core, schematic comparators and latches), the adapt bench and the model bench; the faults lead_cap_to_ground, amplifier_bias_quarter, on_ratio_on_wrong_side and slow_leg_switch_inverted |
 | signoff/golar_core.toml | analog | the drawn core alone: DRC, LVS, extraction, the gain row on benches/gain_core.sp without the detector, and the shield and pin rows of layout/shield.py; the fault cascode_gate_on_mirror_bus |
 
-The four planted faults are patches in tests/faults/. lead_cap_to_ground moves both Clead units' bottom plates from pd to vss in the schematic and in the MIM field alike, so the core is drawn again and still matches, and the function row must fail on the extracted circuit. amplifier_bias_quarter draws the amplifier's bias mirror device 2 um wide instead of 8 um, in the schematic and the Magic script alike, and the model's bandwidth row must fail (232 to 407 Hz, since the amplifier's gm falls to a quarter). cascode_gate_on_mirror_bus drops the amplifier cascode's gate onto the mirror gate bus in the layout script only, and LVS must fail. on_ratio_on_wrong_side swaps the gate nets of the ON comparator's input pair, so the three-unit side sits on ref and on answers a fall of light instead of a rise. The events_tt row must fail, and it reads 3 wrong outputs at tt (`signoff run signoff/golar.toml`). The detector is not drawn yet, so this fault is planted in the schematic alone and has no build step.
+The five planted faults are patches in tests/faults/. lead_cap_to_ground moves both Clead units' bottom plates from pd to vss in the schematic and in the MIM field alike, so the core is drawn again and still matches, and the model's overshoot row at 20 pA must fail on the extracted circuit. It once failed the function row through a limit cycle at 20 pA, but the element pair of the present core conducts too little after the decade step for the loop to oscillate (design notes). amplifier_bias_quarter draws the amplifier's bias mirror device 2 um wide instead of 8 um, in the schematic and the Magic script alike, and the model's bandwidth row must fail, since the amplifier's gm falls to a quarter. cascode_gate_on_mirror_bus drops the amplifier cascode's gate onto the mirror gate bus in the layout script only, and LVS must fail. on_ratio_on_wrong_side swaps the gate nets of the ON comparator's input pair, so the three-unit side sits on ref and on answers a fall of light instead of a rise, and the events_tt row must fail. The detector is not drawn yet, so this fault is planted in the schematic alone and has no build step. slow_leg_switch_inverted drives the default bias leg's switch from slow instead of its complement, in the schematic and the Magic script alike, so slow never slows the loop, and the slow_bandwidth row must fail.
 
 ## Layout of the repository
 
@@ -309,4 +347,8 @@ The four planted faults are patches in tests/faults/. lead_cap_to_ground moves b
 
 ## Status
 
-The core is drawn under its light shield, with a prBoundary and pins, the reference follower and the adapt switch, and it is DRC clean and LVS matched. The change detector is built as schematics (golar_comparators and golar_latches) and joined to the core in golar_channel. On the extracted core with the schematic detector, the channel meets every row of the specification, the project's own rows and every goal at five corners. All four planted faults are caught, and `signoff run` ends in SIGNOFF PASS on both configurations. signoff/pending holds only detector_layout, because the comparators and latches are not drawn yet. Their Magic script, a configuration of kind analog with a row on the drawn block, and a layout fault will come with the drawing.
+The core is drawn under its light shield, with a prBoundary and pins, the reference follower, the adapt switch, the slow leg and the follower pair, and it is DRC clean and LVS matched. The change detector is built as schematics (golar_comparators and golar_latches) and joined to the core in golar_channel. On the extracted core with the schematic detector, the channel meets every row of the specification and the project's own rows at five corners, in the default mode and in slow mode, and every goal except the slow-mode threshold at 70 C. All five planted faults are caught. `signoff run` ends in SIGNOFF PASS on signoff/golar_core.toml and in SIGNOFF OPEN on signoff/golar.toml, whose only failures are the two slow-threshold goals listed in signoff/pending (28.9 % for on and 31.7 % for off at ss_hot and 1 nA, against 28 %). signoff/pending also holds detector_layout, because the comparators and latches are not drawn yet.
+
+Two stretch rows are missed and printed: a 10 % flicker in the default mode and a 60 % flicker in slow mode raise an output at some corner, when adapt falls at a trough or a peak. Three releases that store the mean of the light were tried for the first and none met it (design notes, A release that stores the mean).
+
+`.ci/run` took about 7.5 minutes on 8 cores for the tests and both configurations.
