@@ -542,3 +542,8 @@ With the slow leg at 0.84/8, the slow threshold at 1 nA read 33.8 % for on and 3
 3. 1.05/8: on the extracted core 27.9 % for on and 30.3 % for off at ss_hot, with the slow bandwidth at 13.6 Hz and a 30 % flicker raising nothing at ff_cold.
 
 The leg is 1.05/8. The ON goal is met with little margin and the OFF threshold stays above 28 % at 70 C, so that goal waits on an element with a lower high-pass when hot.
+
+A latch settled the wrong way inside one step
+---------------------------------------------
+
+On the redrawn core the events bench at ss_cold read off high after the +40 % pulse at 1 nA, with set_on high and set_off low throughout, and events_slow failed the same way at ff_cold and 20 nA, under Gear integration too. A run of the events deck at 2 us steps set on, as it must. At 20 us steps the latch's edge fell inside one step, and the trapezoidal rule, whose error control ngspice loosens by its default trtol of 7, let the two latches settle the wrong way. Every channel bench now sets ``.option trtol=1``, which shrinks the step at a latch's edge, and the events deck at 20 us steps then set on at ss_cold. It costs about half as much run time again. The rearm and adapt-pulse benches also keep their 5 us steps (above).
