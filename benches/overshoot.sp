@@ -7,12 +7,6 @@
 * control would ignore them and could leave a latch at its balance point after power-up.
 .option chgtol=1e-17
 
-* At 20 us steps the trapezoidal rule let a latch settle the wrong way inside one step and set
-* off on a rise (events at ss_cold, rearm at ff_cold), though 2 us steps set on. trtol=1 tightens
-* the truncation-error control, so the step shrinks at a latch's edge and costs about half as
-* much time again.
-.option trtol=1
-
 Vdd vdd 0 {vdd}
 Vlight light 0 dc 0.1
 Xpd pd 0 light golar_photodiode

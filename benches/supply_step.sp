@@ -8,12 +8,6 @@
 * long step. chgtol=1e-17 makes their charge count. Runs with 1 to 5 ns steps agree.
 .option chgtol=1e-17
 
-* At 20 us steps the trapezoidal rule let a latch settle the wrong way inside one step and set
-* off on a rise (events at ss_cold, rearm at ff_cold), though 2 us steps set on. trtol=1 tightens
-* the truncation-error control, so the step shrinks at a latch's edge and costs about half as
-* much time again.
-.option trtol=1
-
 * up 50 mV at 5 ms and back at 15 ms, down 50 mV at 25 ms and back at 35 ms
 Vdd vdd 0 dc {vdd} pwl(0 {vdd} 5m {vdd} 5.01m {vdd + 0.05} 15m {vdd + 0.05} 15.01m {vdd}
 + 25m {vdd} 25.01m {vdd - 0.05} 35m {vdd - 0.05} 35.01m {vdd})

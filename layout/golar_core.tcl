@@ -24,7 +24,7 @@ set sizes {
     XMref_slow_9 {nfet 5 4}
     XMref_sw {nfet 0.42 2}
     XMamp_sw {nfet 0.42 2}
-    XMslow {nfet 1.05 8}
+    XMslow {nfet 0.84 8}
     XMslow_sw {nfet 0.42 0.5}
     XMslow_p {pfet 0.42 1}
     XMslow_n {nfet 0.42 1}

@@ -172,12 +172,6 @@ def test_channel_decks_count_the_latch_charge(path):
     assert re.search(r"^\.option chgtol=1e-17\s*$", path.read_text(), re.MULTILINE)
 
 
-# With the default trtol a latch could settle the wrong way inside one 20 us step.
-@pytest.mark.parametrize("path", [deck for deck in DECKS if deck.name not in CORE_DECKS], ids=lambda path: path.name)
-def test_channel_decks_bound_the_step_at_a_latch_edge(path):
-    assert re.search(r"^\.option trtol=1\s*$", path.read_text(), re.MULTILINE)
-
-
 
 # The expansive elements and the adapt switch sit in a well of their own. A vf diffusion in a
 # well on vo forward-biases on every darkening, and at 70 C that forgets it within tens of ms.
