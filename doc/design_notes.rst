@@ -20,7 +20,7 @@ The function bench steps the light from 2 pA to 20 pA and waits 50 ms. Built as 
 
 The cause is the expansive element. After the step vo rails, the element conducts nA, and its conductance shunts C2. The divider stops attenuating vo, the loop gain rises toward A' times its small-signal value, and the loop stays unstable as long as the swing keeps the element conducting. Replacing the element by a fixed resistor across C2 showed the threshold: 10 GOhm was stable, 3 GOhm oscillated, 1 GOhm diverged, so the loop at 20 pA tolerates only a few pA through the element. A longer element (L = 8 um), an element without its vf junction and twice the vo load all still oscillated.
 
-The fix is one MIM unit (Clead, about 206 fF) from vf to pd, in the feedback block. It puts a zero at kappa (I + Id) / (UT Clead) into the loop, which tracks the light, so it damps the dim levels where Q is high and does little at 20 nA. The peaking at 20 pA fell from 2.0 to 1.2, and the decade step at 20 pA now settles within about 10 ms at every corner. The vo load went from 8 to 6 units to win back the bandwidth that the phase-lead capacitor took from pd. The planted fault ``tests/faults/lead_cap_to_ground.patch`` moves Clead's bottom plate to vss. It failed the function row until the floating-well element, and now fails the model's overshoot row at 20 pA (below, The lead-capacitor fault no longer failed the function row).
+The fix is one MIM unit (Clead, about 206 fF) from vf to pd, in the feedback block. It puts a zero at kappa (I + Id) / (UT Clead) into the loop, which tracks the light, so it damps the dim levels where Q is high and does little at 20 nA. The peaking at 20 pA fell from 2.0 to 1.2, and the decade step at 20 pA now settles within about 10 ms at every corner. The vo load went from 8 to 6 units to win back the bandwidth that the phase-lead capacitor took from pd. The planted fault ``tests/faults/lead_cap_to_ground.patch`` moves Clead's bottom plate to vss. It failed the function row until the floating-well element, and now fails the model's overshoot row at 20 pA (below, The Clead fault no longer failed the function row).
 
 The function gain read 20 % low above 1 nA
 -------------------------------------------
@@ -539,11 +539,42 @@ With the slow leg at 0.84/8, the slow threshold at 1 nA read 33.8 % for on and 3
 
 1. 0.84/8, the figures above.
 2. 1.26/8, half as much current again: the loop at 9.7 to 20 Hz (ss_hot to ff_cold) and the threshold at 30.7 % and 31.4 % at ss_hot and 29.6 % and 31.7 % at ff_hot on the schematic. It let a 30 % flicker raise an output at ff_cold in three of the four flicker_slow runs, because a 20 Hz loop passes a fifth of the 100 Hz ripple, so the flicker row failed.
-3. 1.05/8: on the extracted core 27.9 % for on and 30.3 % for off at ss_hot, with the slow bandwidth at 13.6 Hz and a 30 % flicker raising nothing at ff_cold.
+3. 1.05/8: on the extracted core 27.9 % for on and 30.3 % for off at ss_hot, with the slow bandwidth at 13.6 Hz and a 30 % flicker raising nothing at ff_cold. On that redrawn core, though, the full run failed the events row at ss_cold and events_slow at ff_cold (below, A latch settled the wrong way inside one step).
 
-The leg is 1.05/8. The ON goal is met with little margin and the OFF threshold stays above 28 % at 70 C, so that goal waits on an element with a lower high-pass when hot.
+The leg is back at 0.84/8, the build of the first full run that passed every row. Both slow-threshold goals stay open: the ON goal would be met by attempt 3 once the latch artefact is out of the benches, and the OFF goal waits on an element with a lower high-pass when hot.
+
+A release that stores the mean
+------------------------------
+
+adapt stores the light of the instant it falls, so in the default mode a 10 % flicker at 100 Hz raises on after a release at a trough (out - ref reaches +80 mV at 100 pA and +85 mV at 20 nA at tt, against an ON trip near +78 mV). A release that averages vo over a few flicker periods would store the mean. Driving adapt_b from an ideal source first showed what shape works. A slow release after adapt falls met 10 % at tt but broke the ramp, events and threshold rows, because those benches step the light 2 ms after adapt falls and a release slow against 10 ms is still adapting then. Holding the switch at about zero gate drive for the last few ms of the pulse, then opening it fast, met 10 % at tt with rearm passing and the adapt row at 4.24 mV against 5 mV, but only within a gate-voltage window about 50 mV wide. Three transistor versions were tried on scratch copies, each timing the strong phase with a 0.2 nA sink into a 0.3 pF pfet capacitor. The figures are out - ref after a trough release at 100 pA (+79 mV at tt, +72 mV at ss_cold and ff_cold and +31 mV hot with the present circuit).
+
+1. A pfet diode replica on vo with four 0.42/8 sinks (about 50 pA) setting the switch's gate: +82 mV at tt and +73 mV at ff_hot. The narrow 0.42 um switch conducts about ten times what the width ratio predicts (the kit's pfet bins have a reverse narrow-width effect), so it sat at 65 to 125 mV of gate drive and its time constant stayed under 1 ms.
+2. The switch's gate tied to vo for the weak phase: +59 mV at tt, but +74 mV at ss_cold and +106 mV at ff_cold, and at tt a peak release at 20 nA raised off under a 5 % flicker. The switch's leakage at zero drive sets the time constant, and it spans decades over the corners.
+3. A 0.42/0.5 switch with a 20/0.5 replica and a gated 70 pA sink: +84 mV at tt and +79 mV at ff_cold, from the same narrow-width effect, and the sink would take more than the slowed amplifier's whole bias in slow mode.
+
+None met the goal, so the release is as before, and the default mode holds a 5 % flicker at every corner with the 10 % goal missed and printed. A replica built from fingers of the switch's own width with a few pA of reference, with its weak phase disabled in slow mode, is the next candidate.
+
+Phase names in the flicker benches
+----------------------------------
+
+The first flicker benches looped over ``peak`` and ``trough`` and tested ``if $phase eq peak``, which compares against a vector that does not exist, so every case failed to run. The decks loop over a numeric sign instead, as the threshold bench does.
+
+The Clead fault no longer failed the function row
+-------------------------------------------------
+
+With Clead's bottom plate on vss, the first core's loop oscillated at 20 pA after the decade step, and the function row read 23 V/dec. With the floating-well pair of 0.42/4 the element conducts too little after the step to raise the loop gain that far, and the faulted core read 0.758 V/dec at 20 pA at tt (0.800 without the fault), inside the row. Its small-signal effect is unchanged: the model's overshoot at 20 pA reads 49 % at tt and 51 % at ff_cold with the fault, against 25 % allowed and 5.9 % and 7.1 % without it. The fault is now held to that row.
+
+The rearm bench set off on a rise at ff_cold
+--------------------------------------------
+
+On the redrawn core the rearm bench at ff_cold read off high after the +40 % step, with set_on high and set_off low throughout. The same deck at 1 us steps, at 5 us steps and with Gear integration set on, and only the trapezoidal rule at 20 us steps rang on the latch nodes, so the failure was the integrator's. The rearm bench now holds its step to 5 us, which costs about 12 s a run, and so does the adapt-pulse characterisation bench, which failed the same way at ss_cold.
+
+Drawing the slow leg and the follower pair
+------------------------------------------
+
+The first drawing of the slow leg followed an earlier version of the bias schematic (a stack of five devices), which was changed to the nine reference units meanwhile, so it was drawn again. The first LVS of the follower pair reported the out and ref ports short of one lvt source and drain each, because the riser up the west edge had no via onto the new out and ref buses. The nine units first stood 0.4 um apart ring to ring, and the generator's tap reaches past the ring outline that the script assumed, which gave 396 difftap.3 errors in Magic. The gaps are now 1.2 um across and 0.8 um up. A ring via of slow's inverter also stood on the path that the slow-leg fault needs for the default switch's gate, so that the fault would have shorted slow to vss, and the via moved east of the ring.
 
 A latch settled the wrong way inside one step
 ---------------------------------------------
 
-On the redrawn core the events bench at ss_cold read off high after the +40 % pulse at 1 nA, with set_on high and set_off low throughout, and events_slow failed the same way at ff_cold and 20 nA, under Gear integration too. A run of the events deck at 2 us steps set on, as it must. At 20 us steps the latch's edge fell inside one step, and the trapezoidal rule, whose error control ngspice loosens by its default trtol of 7, let the two latches settle the wrong way. Every channel bench now sets ``.option trtol=1``, which shrinks the step at a latch's edge, and the events deck at 20 us steps then set on at ss_cold. It costs about half as much run time again. The rearm and adapt-pulse benches also keep their 5 us steps (above).
+With the slow leg at 1.05/8, the redrawn core's events bench at ss_cold read off high after the +40 % pulse at 1 nA, with set_on high and set_off low throughout, and events_slow failed the same way at ff_cold and 20 nA, under Gear integration too. A run of the events deck at 2 us steps set on, as it must. At 20 us steps the latch's edge fell inside one step and the trapezoidal rule let the two latches settle the wrong way, as in the rearm bench above. Setting ``.option trtol=1`` in every channel bench made the events deck set on at 20 us steps, but the full run then failed elsewhere: the function bench stopped with a time step too small at tt, two slow benches wrote repeated time points that the logic windows reject, and the threshold search read no OFF event for a 50 % step at 20 nA at tt. The benches went back to the default trtol and the leg back to 0.84/8, the last build on which every row passed. A bench that holds the latch's edge without this artefact (a bounded step near each light edge, or a latch whose nodes the step control sees) is still to be found, and until then a change of the core's parasitics can move where the artefact appears.

@@ -150,7 +150,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - F2. adapt stores the light at the instant it falls. While adapt is high the loop follows a 100 Hz flicker, so C2 keeps a trough or a peak, and a 10 % flicker reads +22 % at the next peak after a release at a trough.
      - Serious
      - Every flicker bench releases adapt at a trough and at a peak. The default mode's row is 5 % with a 10 % goal, and the slow mode's 30 % with a 60 % goal. Three releases that store the mean were tried on scratch copies (a replica-biased weak switch and a switch held at zero drive for a few ms before a fast edge) and none met the 10 % goal at every corner without breaking an existing row (design notes, A release that stores the mean).
-     - The flicker_default row (5 %, 0 wrong outputs at every corner) and the flicker_slow row (30 %, 0 wrong outputs at every corner). The stretch rows flicker_default_goal (10 %) and flicker_slow_goal (60 %) are missed and printed. doc/characterisation.md gives the largest flicker that raises nothing in each mode at every corner.
+     - The flicker_default row (5 %, 0 wrong outputs at every corner) and the flicker_slow row (30 %, 0 wrong outputs at every corner). The stretch rows flicker_default_goal (10 %) and flicker_slow_goal (60 %) are missed and printed. `make characterise` records the largest flicker that raises nothing in each mode at every corner (not run on the present core yet).
    * - F3. A filter on out alone leaves ref unfiltered, so in slow mode a brightening of two decades moves ref by 130 mV within 0.2 ms while the filtered out has moved 2 mV, and OFF fires on a brightening.
      - Serious
      - No separate filter. slow lowers the amplifier's bias through a second leg of the bias mirror and divides every mirror by ten, so out and ref both come from the slowed receptor.

@@ -32,8 +32,8 @@ XMamp_sw ibamp slow_b amp_fast vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.
 
 * slow leg
 * 0.84/8 takes 42 to 64 pA of the divided reference over the corners, which sets the slowed
-* loop at 7 to 15 Hz. Half as much again cut the slow threshold at 70 C by 3 points but let a
-* 30 % flicker through at ff_cold.
+* loop at 5 to 11 Hz on the extracted core. Half as much again cut the slow threshold at
+* 70 C by 3 points but let a 30 % flicker through at ff_cold.
 XMslow amp_slow ibfol vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * minimum size, it drops 1.3 mV at most, far from pulling XMslow out of saturation
 XMslow_sw ibamp slow amp_slow vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -71,7 +71,7 @@ slow selects between two modes. Change it only while adapt is high.
 | Step that fires, every corner | 10 to 35 % (threshold rows) | 10 to 35 % (threshold_slow rows) |
 | Time to an event after a ±40 % step | well under 3 ms (latency row) | within 60 ms (events_slow row) |
 
-Use the default mode under daylight or steady light, where its sub-ms latency is worth having. Under mains lighting the light flickers at twice the mains frequency. About 10 % of flicker is usual under incandescent lamps, 30 % under fluorescent lamps on magnetic ballasts, and up to 100 % under cheap LED lamps. adapt stores the light of the instant it falls, so in the default mode a flicker near 10 % can raise an output when adapt falls at a trough or a peak. In slow mode the receptor itself averages the light, and out and ref both come from the slowed loop. Each mode's largest flicker that raises nothing, the slowest ramp that still fires and the shortest adapt pulse that re-arms, at every corner, are in doc/characterisation.md (`make characterise`).
+Use the default mode under daylight or steady light, where its sub-ms latency is worth having. Under mains lighting the light flickers at twice the mains frequency. About 10 % of flicker is usual under incandescent lamps, 30 % under fluorescent lamps on magnetic ballasts, and up to 100 % under cheap LED lamps. adapt stores the light of the instant it falls, so in the default mode a flicker near 10 % can raise an output when adapt falls at a trough or a peak. In slow mode the receptor itself averages the light, and out and ref both come from the slowed loop. `make characterise` records each mode's largest flicker that raises nothing, the slowest ramp that still fires and the shortest adapt pulse that re-arms, at every corner, into doc/characterisation.md. It has not been run on the present core yet. A development run at tt on the schematic (`python3 -m characterise.run --schematic --corners tt`), before the core was drawn again, gave 8.9 % of flicker in the default mode and 35.9 % in slow mode as the largest that raises nothing (the worst of the two release phases and light levels), ±40 % ramps of 3 s still firing in both modes (the search's bound), and 99 us and 3.3 ms as the shortest adapt pulse that re-arms in the default and slow mode.
 
 In slow mode every mirror of the core runs at a tenth of its current and the amplifier at tens of pA, so the loop settles in tens of ms. adapt must then stay high for 40 ms, both for a re-arm and after slow rises, and 10 ms after slow falls. A change of light while adapt is high is lost in either mode.
 
@@ -351,4 +351,4 @@ The core is drawn under its light shield, with a prBoundary and pins, the refere
 
 Two stretch rows are missed and printed: a 10 % flicker in the default mode and a 60 % flicker in slow mode raise an output at some corner, when adapt falls at a trough or a peak. Three releases that store the mean of the light were tried for the first and none met it (design notes, A release that stores the mean).
 
-`.ci/run` took about 7.5 minutes on 8 cores for the tests and both configurations.
+`.ci/run` took about 8 minutes on 8 cores for the tests and both configurations on a clean clone with an empty HOME.

@@ -202,7 +202,7 @@ With slow high, nine more reference units divide every mirror of the core by ten
 | Flicker | 30 % at 100 Hz, adapt released at a trough and at a peak, 100 pA and 20 nA | nothing raised at every corner |
 | Toggle | slow raised and lowered while adapt is high | nothing raised at every corner |
 
-The slow threshold at 70 C is above the 28 % design target, because the element's high-pass takes back part of the step while the slowed loop rises. In the default mode a 5 % flicker raises nothing at every corner, and a 10 % flicker raises an output at some corner when adapt falls at a trough, because adapt stores the light of the instant it falls. In slow mode 60 % raises an output at ff_cold. doc/characterisation.md gives the largest flicker that raises nothing, the slowest ramp that still fires and the shortest adapt pulse that re-arms, for each mode at every corner, from `make characterise`.
+The slow threshold at 70 C is above the 28 % design target, because the element's high-pass takes back part of the step while the slowed loop rises. In the default mode a 5 % flicker raises nothing at every corner, and a 10 % flicker raises an output at some corner when adapt falls at a trough, because adapt stores the light of the instant it falls. In slow mode 60 % raises an output at ff_cold. `make characterise` records the largest flicker that raises nothing, the slowest ramp that still fires and the shortest adapt pulse that re-arms, for each mode at every corner, into doc/characterisation.md, and has not been run on the present core yet. A development run at tt on the schematic (`python3 -m characterise.run --schematic --corners tt`), before the core was drawn again, gave 8.9 % of flicker in the default mode and 35.9 % in slow mode as the largest that raises nothing (the worst of the two release phases and light levels), ±40 % ramps of 3 s still firing in both modes (the search's bound), and 99 us and 3.3 ms as the shortest adapt pulse that re-arms in the default and slow mode.
 
 ## Curves
 
