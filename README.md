@@ -82,7 +82,7 @@ In slow mode every mirror of the core runs at a tenth of its current and the amp
 | golar_feedback | spice/golar_feedback.spice | vdd pd vf vss | nfet_01v8 8/1 from vdd to pd, and Clead from vf to pd (two 8.66 um MIM units, the phase-lead capacitor) |
 | golar_amplifier | spice/golar_amplifier.spice | vdd in out vcas ibias vss | nfet_01v8 input 10/2, nfet cascode 2/1, pfet_01v8 load mirror 2/8, at 8 nA |
 | golar_divider | spice/golar_divider.spice | vo vf vss adapt_b well | C2 of one cap_mim_m3_1 10 x 10 um unit, C1 of 12 units, the expansive pair (pfet_01v8 0.42/4 from vo to vf with its gate on vf, and one from vf to vo with its gate on vo) and the adapt switch, pfet_01v8 0.42/0.15, all three in one n-well (well) that is tied to nothing |
-| golar_bias | spice/golar_bias.spice | vdd iref ibamp vcas ibfol vss slow | nfet mirror on the 5 nA bench current, 8 nA for the amplifier, cascode gate from a source follower on a diode stack; in slow mode nine more reference units divide every mirror by ten and a weak leg (1.26/8) replaces the amplifier's |
+| golar_bias | spice/golar_bias.spice | vdd iref ibamp vcas ibfol vss slow | nfet mirror on the 5 nA bench current, 8 nA for the amplifier, cascode gate from a source follower on a diode stack; in slow mode nine more reference units divide every mirror by ten and a weak leg (0.84/8) replaces the amplifier's |
 | golar_follower | spice/golar_follower.spice | vdd vo out ibfol vss | nfet_01v8_lvt 20/2 source follower and its 5 nA sink |
 | golar_core | spice/golar_core.spice, layout/golar_core.tcl | vdd vss iref pd pd_amp out ref ibias adapt slow | the five blocks, a second golar_follower from vf to ref, the adapt NOR with its power-up pulse and six MIM units of load on vo; vf, vo and well are labelled in the layout for probes |
 | golar_comparators | spice/golar_comparators.spice | vdd vss out ref ibias set_on set_off | the ON and OFF comparators on out - ref and their bias |
