@@ -1,6 +1,9 @@
 # GOLAR channel: layout, benches, tests and sign-off
 
 SHELL := /bin/bash
+ifneq ($(abspath $(dir $(lastword $(MAKEFILE_LIST)))),$(CURDIR))
+$(error run make in the project's root, $(abspath $(dir $(lastword $(MAKEFILE_LIST)))), or with make -C there)
+endif
 SIGNOFF ?= signoff
 PYTHON ?= python3
 PYTHON_EXE ?= python3
@@ -18,26 +21,34 @@ $(PACKAGES): requirements.txt
 	PIP_DISABLE_PIP_VERSION_CHECK=1 PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install -q -r requirements.txt
 	@touch $@
 
-# every bench of the channel configuration at the typical corner, figures printed
+# every bench of the channel configuration at the typical corner, figures printed.
+# signoff sim exits 0 when only stretch rows are missed, so those are read from its row lines.
 channel: layout $(PACKAGES)
+	@mkdir -p build/logs
 	@benches=$$($(PYTHON) -m crossings.run --config $(CHANNEL) --list-benches) || exit 1; \
-	failed=""; \
+	failed=""; stretch=""; count=0; \
 	for bench in $$benches; do \
-	  $(SIGNOFF) sim $(CHANNEL) $$bench --corner tt || failed="$$failed $$bench"; \
+	  count=$$((count + 1)); log=build/logs/channel_$$bench.log; \
+	  $(SIGNOFF) sim $(CHANNEL) $$bench --corner tt 2>&1 | tee $$log; \
+	  [ "$${PIPESTATUS[0]}" = 0 ] || failed="$$failed $$bench"; \
+	  stretch="$$stretch $$(sed -n 's/^row \([^,]*\), missed.*/\1/p' $$log | tr '\n' ' ')"; \
 	done; \
-	if [ -n "$$failed" ]; then echo "channel: not met or not run at tt:$$failed"; exit 1; fi
+	if [ -n "$$failed" ]; then echo "channel: not met or not run at tt:$$failed"; exit 1; fi; \
+	stretch=$$(echo $$stretch); \
+	echo "channel: all $$count benches met at tt$${stretch:+, stretch rows missed: $$stretch}"
 
 check: layout $(PACKAGES)
 	$(PYTHON) -m pytest -q
 
-# drawn core, from the Magic script into build/layout
-layout: build/layout/golar_core.gds
+# drawn blocks, one Magic script each, into build/layout as GDS and LEF
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
+layout: $(foreach cell,$(LAYOUT_CELLS),build/layout/$(cell).gds)
 
-build/layout/golar_core.gds: $(wildcard layout/*.tcl)
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	rm -f $@
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/golar_core.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
-	@test -s $@ || { echo "layout: magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
+	rm -f $@ build/layout/$*.lef
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "layout: magic wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
 
 # picture of the drawn core for the datasheet, with KLayout's Python module
 plot-layout: doc/golar_core_layout.png
@@ -97,18 +108,24 @@ characterise: layout $(PACKAGES)
 clean:
 	rm -rf build .pytest_cache
 
-# datasheet: overshoot runs of the extracted core into build/datasheet, then the curves and the row tables.
-# It reads what make signoff and make model-sweep left in build/ and runs neither.
+# datasheet: overshoot, events and memory runs of the extracted core into build/datasheet, then the curves,
+# the row tables and the detector figures. It reads what make signoff and make model-sweep left in build/
+# and runs neither, and the detector's characterisation block needs make characterise as well.
 DATASHEET_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+DATASHEET_CONFIG := datasheet/golar_datasheet.toml
+EVENT_CORNERS := ss_hot ff_cold
+MEMORY_CORNER := tt
+MEMORY_TEMPS := 0,27,70
 DATASHEET_INPUTS := build/layout/golar_core.gds build/model/sweep.csv build/model/noise_tt_100p.csv \
 	$(foreach config,$(CONFIGS),$(addprefix build/signoff/$(basename $(notdir $(config)))/,spec/table.md spec/values.csv report.json))
 
-.PHONY: datasheet datasheet-inputs datasheet-steps
-datasheet: datasheet-steps
+.PHONY: datasheet datasheet-inputs datasheet-steps datasheet-events datasheet-memory
+datasheet: datasheet-steps datasheet-events datasheet-memory
 	$(PYTHON) -m datasheet.curves steps --runs build/datasheet --corners "$(DATASHEET_CORNERS)" --out doc/golar_steps.png
 	$(PYTHON) -m datasheet.curves light --sweep build/model/sweep.csv --config $(CHANNEL) --out doc/golar_vs_light.png
 	$(PYTHON) -m datasheet.curves noise --noise build/model/noise_tt_100p.csv --out doc/golar_noise_spectrum.png
 	$(PYTHON) -m datasheet.rows --doc doc/datasheet.md --readme README.md $(CONFIGS)
+	$(PYTHON) -m datasheet.detector --doc doc/datasheet.md --config $(CHANNEL) --memory build/datasheet/memory_curve
 
 datasheet-inputs: $(PACKAGES)
 	@missing=""; for file in $(DATASHEET_INPUTS); do test -s $$file || missing="$$missing $$file"; done; \
@@ -123,3 +140,23 @@ datasheet-steps: datasheet-inputs
 	  then echo "overshoot  $$corner  ok  $$((SECONDS - start)) s"; \
 	  else echo "overshoot  $$corner  failed  $$((SECONDS - start)) s, see $$log"; tail -20 $$log; exit 1; fi; \
 	done
+
+# the events sequence at a hot and a cold corner, with out - ref and adapt written, and its picture
+datasheet-events: layout $(PACKAGES)
+	@mkdir -p build/datasheet
+	@for corner in $(EVENT_CORNERS); do \
+	  log=build/datasheet/events_curve_$$corner.log; start=$$SECONDS; \
+	  if $(SIGNOFF) sim $(DATASHEET_CONFIG) events_curve --corner $$corner --samples 0 -j 1 --out build/datasheet/events_curve_$$corner > $$log 2>&1; \
+	  then echo "events_curve  $$corner  ok  $$((SECONDS - start)) s"; \
+	  else echo "events_curve  $$corner  failed  $$((SECONDS - start)) s, see $$log"; tail -20 $$log; exit 1; fi; \
+	done
+	$(PYTHON) -m datasheet.curves events --runs build/datasheet --corners "$(EVENT_CORNERS)" --out doc/golar_events.png
+
+# out - ref after a +-40 % step in each mode, one run of both benches swept over temperature, and its picture
+datasheet-memory: layout $(PACKAGES)
+	@mkdir -p build/datasheet
+	@log=build/datasheet/memory_curve.log; start=$$SECONDS; \
+	if $(SIGNOFF) sim $(DATASHEET_CONFIG) memory_curve memory_curve_slow --corner $(MEMORY_CORNER) --at temp=$(MEMORY_TEMPS) --samples 0 -j 1 --out build/datasheet/memory_curve > $$log 2>&1; \
+	then echo "memory_curve  $(MEMORY_CORNER) at $(MEMORY_TEMPS) C  ok  $$((SECONDS - start)) s"; \
+	else echo "memory_curve  $(MEMORY_CORNER)  failed  $$((SECONDS - start)) s, see $$log"; tail -20 $$log; exit 1; fi
+	$(PYTHON) -m datasheet.curves memory --runs build/datasheet/memory_curve --corner $(MEMORY_CORNER) --temps "$(MEMORY_TEMPS)" --out doc/golar_memory.png

@@ -12,6 +12,10 @@
 * trapezoidal rule rang on the latch nodes after the long steps of the slow loop, at 20 us and
 * 1 us steps alike. Gear integration does not ring, and on then stays low as it must.
 .option method=gear
+* With the latches drawn and extracted, a re-arm at ff_cold and 20 nA cleared on and set off
+* within one 40 ns step of adapt's edge, with set_off low throughout. A truncation-error
+* tolerance of 1 instead of 7 keeps each latch's edge to steps it can resolve.
+.option trtol=1
 
 Vdd vdd 0 {vdd}
 Vlight light 0 dc 1
@@ -36,6 +40,8 @@ Radapt adapt_drive adapt 1k
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+* the steps near a re-arm come closer than the default nine digits of time can tell apart
+set numdgt=15
 
 * Steps that stay, 10 ms after adapt falls: +5 % at 30 ms, -5 % at 160 ms, +40 % at 290 ms,
 * -40 % at 420 ms, a decade up at 550 ms and a decade down at 680 ms. The light goes back to

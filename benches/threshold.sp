@@ -27,7 +27,7 @@ Radapt adapt_drive adapt 1k
 set num_threads=1
 
 * A step fires when its output passes half the supply within 6 ms. The search starts
-* from a 5 % step that must not fire and a 50 % step that must, and stops at 0.5 %.
+* from a 5 % step that must not fire and a 50 % step that must, and stops within 0.1 %.
 * A search that cannot start prints the bound it found instead (0 when the output was
 * already high, 5 or 50), so that the rows fail on it rather than miss one level.
 foreach level 1 20
@@ -86,7 +86,7 @@ foreach level 1 20
             else
               let quiet = step_pct
             end
-            if fires - quiet <= 0.5
+            if fires - quiet <= 0.1
               echo "threshold at $level nA: $polarity fires at $&fires %, not at $&quiet %"
               let found = fires
             end

@@ -578,3 +578,48 @@ A latch settled the wrong way inside one step
 ---------------------------------------------
 
 With the slow leg at 1.05/8, the redrawn core's events bench at ss_cold read off high after the +40 % pulse at 1 nA, with set_on high and set_off low throughout, and events_slow failed the same way at ff_cold and 20 nA, under Gear integration too. A run of the events deck at 2 us steps set on, as it must. At 20 us steps the latch's edge fell inside one step and the trapezoidal rule let the two latches settle the wrong way, as in the rearm bench above. Setting ``.option trtol=1`` in every channel bench made the events deck set on at 20 us steps, but the full run then failed elsewhere: the function bench stopped with a time step too small at tt, two slow benches wrote repeated time points that the logic windows reject, and the threshold search read no OFF event for a 50 % step at 20 nA at tt. The benches went back to the default trtol and the leg back to 0.84/8, the last build on which every row passed. A bench that holds the latch's edge without this artefact (a bounded step near each light edge, or a latch whose nodes the step control sees) is still to be found, and until then a change of the core's parasitics can move where the artefact appears.
+
+The model read the gain low
+---------------------------
+
+After the retune the model read the gain about 4 % low at every level and the bandwidth 2.0 to 3.5 % high at 100 pA. A closed-loop .ac of the extracted core at tt and 100 pA with vf and vo probed showed vf within 0.02 % of the model and vo/vf at 15.42 against the model's A' of 14.76. The nine open-loop admittances are not reciprocal: vo couples into vf through 220 fF, while vf couples into vo through 229 fF, the difference being the element pair's and the adapt switch's transcapacitance, and the amplifier's vo row sees pd through 37.6 fF where pd sees vo through 0.85 fF. The model took C2 from the vo row and used it in both, so A' came out 4 % low. The retune had doubled gm and lengthened the element, which made both terms larger than before.
+
+The model now takes each coupling as the node it enters sees it and carries the reverse directions as transcapacitances (cm_fb, cm_amp, cm_el) and one transconductance (gm_el). Built from all nine fitted admittances, the model meets the core's closed-loop .ac within 0.001 % on the gain at 20 Hz and 0.06 % on the bandwidth at tt and 100 pA. The model bench reads bw_error_pct of +0.05 % at tt and +0.07 % at ss_cold (`signoff sim signoff/golar.toml model`, extracted core).
+
+The function gain at 20 pA reads low
+------------------------------------
+
+The function row reads its lowest figure at 20 pA. The bench adapts at 2 pA, steps a decade up to 20 pA, waits 50 ms and then steps +10 %, reading out 6 ms after that edge. 50 ms is not long enough at 20 pA for the element pair to finish taking up the decade step, so it still conducts and drags vo down while the +10 % step settles. A trace of the same deck at tt (the function bench's deck with out recorded to 60 ms after the +10 % edge, extracted core) shows the +10 % step peaking at 1.05 V/dec 2 ms after its edge, then 0.80 V/dec at the bench's read 6 ms after it, 0.52 V/dec at 15 ms and below zero by 60 ms, where the decade step's own adaptation has carried out below its level before the edge. The transient gain itself is the 1.05 V/dec of the peak, and the gain bench at 1 nA, where the element has settled, reads about 1 V/dec. The row's 0.5 V/dec floor holds with margin, so the bench keeps its schedule.
+
+Drawing the detector
+--------------------
+
+The drawn latches failed the met1 minimum area
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawing of golar_latches gave 29 m1.6 errors in KLayout and 87 met1.6 errors in Magic. On a 0.42 um device the generator's gate contact pad is 0.29 x 0.23 um, 0.067 um2 against the 0.083 um2 minimum, and each device leaves one of its two gate contacts unwired, so that pad stood alone. The script now widens the unwired pad outward to 0.29 x 0.315 um. The wired gate's via sits 0.1 um out from its contact, because a via centred on the contact came 0.115 um from the source and drain metal (m1.2).
+
+The two qb nodes first saw different wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first drawing on_qb's track lay next to adapt, and extraction gave it 6.08 fF to vss and 3.45 fF to adapt against 6.81 fF and 1.36 fF on off_qb. A latch pair that must blank either way should not lean one way through its wiring, so the tracks were reordered with each latch's own q on the far side of its qb. Both qb nodes now carry 21.1 fF of wiring and the q nodes 17.3 fF (on) and 17.9 fF (off), differing only in their outer neighbour (adapt for on_q, set_off for off_q), which is small beside the 4/4 skew capacitors.
+
+Comparator area for the threshold spread
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A first resize of the comparators to 2.25 times the area (an 18/0.75 pair and 3/6 mirror units) gave a sigma of 0.69 % for on at 1 nA on the schematic, too close to the 0.75 % goal for an estimate from 30 samples, and that run still stopped its search at 0.5 %. The followers and the search step leave a floor of about 0.4 %, so the comparator's own share was still about 0.5 %. The input units went to 21.6/0.9, 3.2 times the first 12/0.5, and the mirror units to 3.5/7, three times the first 2/4, all at the same W/L so the trip points stayed where they were. The gain stage kept its 2/2, because its offset reaches the input divided by the first stage's gain. With the drawn comparators extracted, the threshold sigma at tt reads 0.58 % (on) and 0.35 % (off) at 1 nA and 0.54 % and 0.33 % at 20 nA (threshold bench, 30 samples, core and comparators extracted, latches as schematic).
+
+Gate length off the drawing grid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each input unit is drawn as two fingers so that a single unit can sit at the centroid of its row. With 21/0.875 units, half the gate length (0.4375 um) fell off Magic's 5 nm grid, Magic drew the poly 0.88 um wide and dropped the via1 and via2 cuts at two fingers' gate contacts, and LVS reported those gates unmatched. The units moved to 21.6/0.9 (the same W/L of 24), which puts every centre and contact on the grid.
+
+Tap spacing in merged-well rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the comparators' pfet rows whose wells share one net, a 0.4 um gap between ring centre lines left the tap rings 0.23 um apart, under difftap.3 (0.27 um). The gap is now 0.48 um, so the taps are 0.31 um apart while the n-wells still overlap, which avoids the 1.27 um well spacing.
+
+A re-arm in slow mode set the other latch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the latches drawn and extracted, events_slow at ff_cold and 20 nA read off high after the re-arm that follows the decade step up, with set_off low throughout. A trace with the latch nodes probed showed on_q, on_qb, off_q and off_qb all changing state inside one 40 ns step while adapt rose from 0.39 to 0.47 V, below the level at which any reset acts, and off was cleared again 0.2 us later. Nothing but the integrator can flip the off latch there, because its set input was low and its only other path is its own loop. events_slow now sets ``trtol=1``, which holds each latch edge to steps it can resolve, and the run at ff_cold keeps off low, at the same run time. The steps near the re-arm then come closer than the nine digits that wrdata prints by default, so the deck also sets ``numdgt=15``, because the logic windows refuse a record whose time repeats. The other channel benches keep the default tolerance, which the earlier trial of ``trtol=1`` everywhere showed they need (above).

@@ -865,4 +865,5 @@ if {[catch {draw_core} result]} {
     exit 1
 }
 gds write golar_core.gds
+lef write golar_core.lef -hide
 quit -noprompt

@@ -1,7 +1,8 @@
-"""Render the drawn core to a PNG with its pin labels and a scale bar: plot.py [GDS [PNG]]"""
+"""Render a drawn cell to a PNG with its pin labels, a layer legend and a scale bar: plot.py [GDS [PNG]]"""
 
 import math
 import sys
+from pathlib import Path
 
 import klayout.db as db
 import klayout.lay as lay
@@ -29,6 +30,7 @@ LAYERS = [
     ((71, 20), "met4", 0x8A6A20, 13),
     ((72, 20), "met5", 0x2AA198, 14),
     ((89, 44), "capm", 0xF2D22E, 1),
+    ((235, 4), "prBoundary", 0x606060, 1),
     (TITLE, "title and scale", 0x202020, 0),
     (HALO, "behind internal labels", 0xFFFFFF, 0),
     (PIN_TEXT, "pins", 0x000000, 0),
@@ -39,6 +41,17 @@ LAYERS = [
 LABEL_DATATYPE = 5
 PIN_DATATYPE = 16
 BOUNDARY = (235, 4)
+
+
+def top_cell(layout, path):
+    """The cell named after the file, else the one top cell; Magic writes the kit's devices as cells of their own."""
+    named = layout.cell(Path(path).stem)
+    if named is not None:
+        return named
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        sys.exit(f"plot: {path} has {len(tops)} top cells and none named {Path(path).stem}")
+    return tops[0]
 
 
 def outline(layout, top):
@@ -198,10 +211,42 @@ def annotate_scale_and_title(layout, top, core, pixel):
     return length
 
 
+def drawn_layers(layout, top):
+    """The entries of LAYERS that hold a shape anywhere in the cell, in the table's order."""
+    present = []
+    for (layer, datatype), name, _, _ in LAYERS:
+        if (layer, datatype) in (TITLE, PIN_TEXT, NET_TEXT, HALO):
+            continue
+        index = layout.find_layer(layer, datatype)
+        if index is not None and not top.begin_shapes_rec(index).at_end():
+            present.append(((layer, datatype), name))
+    return present
+
+
+def annotate_legend(layout, top, core, present, pixel):
+    """One swatch a drawn layer, on the layer itself so that it takes the layer's own fill, in rows under everything."""
+    dbu = layout.dbu
+    names = top.shapes(layout.layer(*TITLE))
+    swatch = 2 * CHARACTER_PX * pixel
+    gap = 2 * CHARACTER_PX * pixel
+    widest = max(len(name) for _, name in present) * CHARACTER_PX * pixel
+    step = swatch + CHARACTER_PX * pixel + widest + gap
+    per_row = max(1, int((core.width() * 1.3) // step))
+    top_of_legend = top.dbbox().bottom - 2 * LINE_PX * pixel
+    for number, ((layer, datatype), name) in enumerate(present):
+        row, column = divmod(number, per_row)
+        left = core.left + column * step
+        upper = top_of_legend - row * 2 * LINE_PX * pixel
+        box = db.DBox(left, upper - swatch, left + swatch, upper)
+        top.shapes(layout.layer(layer, datatype)).insert(box.to_itype(dbu))
+        names.insert(text(name, box.right + 1.5 * CHARACTER_PX * pixel, box.center().y,
+                          db.HAlign.HAlignLeft, db.VAlign.VAlignCenter))
+
+
 view = lay.LayoutView()
 view.load_layout(GDS)
 layout = view.cellview(0).layout()
-top = layout.top_cell()
+top = top_cell(layout, GDS)
 core = outline(layout, top)
 # um a pixel, for a picture about a third wider than the core once the pins are written beside it
 pixel = core.width() * 1.35 / WIDTH
@@ -214,6 +259,8 @@ nets = [(name, x, y) for name, x, y, pin in found if not pin]
 annotate_pins(layout, top, core, pins, pixel)
 annotate_nets(layout, top, nets, pixel)
 scale = annotate_scale_and_title(layout, top, core, pixel)
+present = drawn_layers(layout, top)
+annotate_legend(layout, top, core, present, pixel)
 
 view.clear_layers()
 for (layer, datatype), name, colour, pattern in LAYERS:
@@ -240,4 +287,5 @@ frame = frame.enlarged(2 * CHARACTER_PX * pixel, LINE_PX * pixel)
 view.save_image_with_options(PNG, WIDTH, round(WIDTH * frame.height() / frame.width()),
                              0, 0, 0, frame, False)
 print(f"plot: {PNG}, {core.width():.1f} x {core.height():.1f} um, pins {' '.join(name for name, _, _ in pins) or 'none'}, "
-      f"labels {' '.join(name for name, _, _ in nets) or 'none'}, scale bar {scale:g} um")
+      f"labels {' '.join(name for name, _, _ in nets) or 'none'}, scale bar {scale:g} um, "
+      f"legend {' '.join(name for _, name in present)}")

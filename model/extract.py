@@ -402,12 +402,19 @@ def parameters(run, light_na, op, corner):
               for node in "pfo" for drive in "pfo"}
     capacitance = {key: value[1] for key, value in fitted.items()}
 
+    # Each coupling is taken as the node it enters sees it. The reverse direction
+    # differs by a device's transcapacitance: vo into vf through C2 sets A', and
+    # vf into vo is about 4 % larger at tt through the element pair's channels.
     clead = -capacitance["f", "p"]
     cpo = -capacitance["p", "o"]
-    c2 = -capacitance["o", "f"]
-    gel = -float(y("o", "f")[0].real)
+    c2 = -capacitance["f", "o"]
+    gel = -float(y("f", "o")[0].real)
     gm = fitted["o", "p"][0]
     go = fitted["o", "o"][0] - gel
+    cm_fb = -capacitance["p", "f"] - clead
+    cm_amp = -capacitance["o", "p"] - cpo
+    cm_el = -capacitance["o", "f"] - c2
+    gm_el = -float(y("o", "f")[0].real) - gel
 
     # feedback transistor, DC
     # the held source takes the transistor's current, so it rises with vf and falls with pd
@@ -445,6 +452,10 @@ def parameters(run, light_na, op, corner):
         noise_f=noise_freq,
         s_fb=np.asarray(noise_pd, dtype=float) ** 2,
         s_amp=np.asarray(noise_vo, dtype=float) ** 2,
+        cm_fb=cm_fb,
+        cm_amp=cm_amp,
+        cm_el=cm_el,
+        gm_el=gm_el,
     )
 
 

@@ -22,6 +22,7 @@ from measure.noise import rms_v
 
 POSITIVE = ("light", "gmf", "gs", "cp", "c1", "c2", "co", "gm", "af", "ff")
 NON_NEGATIVE = ("dark", "clead", "cpo", "gel", "go")
+SIGNED = ("cm_fb", "cm_amp", "cm_el", "gm_el")
 DENSITIES = ("s_fb", "s_amp")
 
 POINTS_PER_DECADE = 250
@@ -62,9 +63,13 @@ class Parameters:
     noise_f: np.ndarray
     s_fb: np.ndarray
     s_amp: np.ndarray
+    cm_fb: float = 0.0
+    cm_amp: float = 0.0
+    cm_el: float = 0.0
+    gm_el: float = 0.0
 
     def __post_init__(self):
-        for name in ("temp_c", *POSITIVE, *NON_NEGATIVE):
+        for name in ("temp_c", *POSITIVE, *NON_NEGATIVE, *SIGNED):
             object.__setattr__(self, name, _number(name, getattr(self, name)))
         for name in ("noise_f", *DENSITIES):
             object.__setattr__(self, name, _vector(name, getattr(self, name)))
@@ -74,7 +79,7 @@ class Parameters:
         """Raise ModelError unless every field is usable."""
         if not isinstance(self.corner, str) or not self.corner:
             raise ModelError(f"corner must be a non-empty string, not {self.corner!r}")
-        for name in ("temp_c", *POSITIVE, *NON_NEGATIVE):
+        for name in ("temp_c", *POSITIVE, *NON_NEGATIVE, *SIGNED):
             value = getattr(self, name)
             if not isinstance(value, float) or not math.isfinite(value):
                 raise ModelError(f"{name} = {value!r} is not a finite number")
@@ -159,11 +164,15 @@ def _padded(polynomial, length):
 def _nodal(p, s):
     # Currents leaving pd, vf and vo. s may be a number, an array or the
     # polynomial s itself, so Y, its determinant and the step's G and C all
-    # come from these lines.
+    # come from these lines. A MOS device's charge is not reciprocal, so the
+    # feedback transistor, the amplifier and the element each add a
+    # transcapacitance (cm_) to the coupling in one direction only, and the
+    # element a transconductance (gm_el) from vf into vo.
     return [
-        [p.gs + s * (p.cp + p.clead + p.cpo), -(p.gmf + s * p.clead), -s * p.cpo],
+        [p.gs + s * (p.cp + p.clead + p.cpo), -(p.gmf + s * (p.clead + p.cm_fb)), -s * p.cpo],
         [-s * p.clead, p.gel + s * (p.c1 + p.c2 + p.clead), -(p.gel + s * p.c2)],
-        [p.gm - s * p.cpo, -(p.gel + s * p.c2), p.go + p.gel + s * (p.co + p.c2 + p.cpo)],
+        [p.gm - s * (p.cpo + p.cm_amp), -(p.gel + p.gm_el + s * (p.c2 + p.cm_el)),
+         p.go + p.gel + s * (p.co + p.c2 + p.cpo)],
     ]
 
 
@@ -312,7 +321,7 @@ def _step(p, ratio, t_end):
 
     # The bench takes the element's slow adaptation out of its overshoot with
     # a tail fit, so the step leaves the element out.
-    p = dataclasses.replace(p, gel=0.0)
+    p = dataclasses.replace(p, gel=0.0, gm_el=0.0)
 
     follower_rate = 2 * math.pi * p.ff
     if t_end is None:

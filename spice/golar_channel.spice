@@ -1,7 +1,7 @@
 * GOLAR channel: receptor core and change detector
 
-* The three cells come from the sign-off netlists: the core as drawn and extracted,
-* the comparators and latches as schematics. This level is never listed as a cell.
+* The three cells come from the sign-off netlists, each drawn and extracted.
+* This level is never listed as a cell.
 .subckt golar_channel vdd vss iref pd pd_amp adapt slow out on off
 Xcore vdd vss iref pd pd_amp out ref ibias adapt slow golar_core
 Xcomparators vdd vss out ref ibias set_on set_off golar_comparators

@@ -13,12 +13,14 @@ XMpdiode_2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0
 * 0.15 V smaller, which keeps the tail source in saturation with ref at 0.9 V at 1.62 V and
 * 0 C, and the slope factor, hence the trip point, does not move with common mode.
 * The wide side feeds the mirror diode, so the pair balances at out - ref = n VT ln(3 * 3).
-* 12/0.5 units are 6 um2 each for matching, and wide and short to keep the tail low. Each
-* input sees about 30 fF from both pairs.
-XMon_out_1 on_diode out on_tail on_tail sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMon_out_2 on_diode out on_tail on_tail sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMon_out_3 on_diode out on_tail on_tail sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMon_ref on_first ref on_tail on_tail sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* Units are 21.6/0.9 (19.4 um2), 3.2 times the area of the first 12/0.5, because the kit draws
+* each device's mismatch from its area alone and the pair's offset adds to every threshold.
+* W/L stays at 24 for the trip point, and L stays short to keep the tail low. Each unit is
+* drawn as two 10.8/0.9 fingers, and 0.9 puts half the gate length on the 5 nm grid.
+XMon_out_1 on_diode out on_tail on_tail sky130_fd_pr__pfet_01v8 W=21.6 L=0.9 nf=1 ad=6.264 as=6.264 pd=43.78 ps=43.78
+XMon_out_2 on_diode out on_tail on_tail sky130_fd_pr__pfet_01v8 W=21.6 L=0.9 nf=1 ad=6.264 as=6.264 pd=43.78 ps=43.78
+XMon_out_3 on_diode out on_tail on_tail sky130_fd_pr__pfet_01v8 W=21.6 L=0.9 nf=1 ad=6.264 as=6.264 pd=43.78 ps=43.78
+XMon_ref on_first ref on_tail on_tail sky130_fd_pr__pfet_01v8 W=21.6 L=0.9 nf=1 ad=6.264 as=6.264 pd=43.78 ps=43.78
 
 * ON tail
 * three 1 nA units of the bias mirror, for under 50 us at 20 mV of overdrive
@@ -28,19 +30,20 @@ XMon_tail_3 on_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 a
 
 * ON mirror load
 * Six output units on two diode units give a 3:1 current ratio, which carries part of the
-* offset so that the wide side of the pair needs fewer units on the input nets. The units
-* are 8 um2 each, since the mirror's mismatch adds to the pair's.
-XMon_diode_1 on_diode on_diode vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMon_diode_2 on_diode on_diode vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMon_mirror_1 on_first on_diode vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMon_mirror_2 on_first on_diode vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMon_mirror_3 on_first on_diode vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMon_mirror_4 on_first on_diode vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMon_mirror_5 on_first on_diode vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMon_mirror_6 on_first on_diode vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* offset so that the wide side of the pair needs fewer units on the input nets. The mirror's
+* mismatch adds to the pair's one for one, so its units grew with the pair's to 3.5/7 (24.5 um2).
+XMon_diode_1 on_diode on_diode vss vss sky130_fd_pr__nfet_01v8 W=3.5 L=7 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMon_diode_2 on_diode on_diode vss vss sky130_fd_pr__nfet_01v8 W=3.5 L=7 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMon_mirror_1 on_first on_diode vss vss sky130_fd_pr__nfet_01v8 W=3.5 L=7 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMon_mirror_2 on_first on_diode vss vss sky130_fd_pr__nfet_01v8 W=3.5 L=7 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMon_mirror_3 on_first on_diode vss vss sky130_fd_pr__nfet_01v8 W=3.5 L=7 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMon_mirror_4 on_first on_diode vss vss sky130_fd_pr__nfet_01v8 W=3.5 L=7 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMon_mirror_5 on_first on_diode vss vss sky130_fd_pr__nfet_01v8 W=3.5 L=7 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMon_mirror_6 on_first on_diode vss vss sky130_fd_pr__nfet_01v8 W=3.5 L=7 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * ON gain stage
-* about the mirror diode's W/L, so it trips near the diode's gate voltage
+* About the mirror diode's W/L, so it trips near the diode's gate voltage. Its offset reaches
+* the input divided by the first stage's gain, so it kept its size when the pair grew.
 XMon_gain on_second on_first vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * one 1 nA unit of the bias mirror, drawn only while set_on is high
 XMon_load on_second pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -57,12 +60,12 @@ XMon_inv_n set_on on_second vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad
 * OFF input pair
 * As the ON pair with out and ref swapped. Five units on ref set the larger threshold, and
 * the pair balances at ref - out = n VT ln(5 * 3).
-XMoff_ref_1 off_diode ref off_tail off_tail sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMoff_ref_2 off_diode ref off_tail off_tail sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMoff_ref_3 off_diode ref off_tail off_tail sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMoff_ref_4 off_diode ref off_tail off_tail sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMoff_ref_5 off_diode ref off_tail off_tail sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMoff_out off_first out off_tail off_tail sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMoff_ref_1 off_diode ref off_tail off_tail sky130_fd_pr__pfet_01v8 W=21.6 L=0.9 nf=1 ad=6.264 as=6.264 pd=43.78 ps=43.78
+XMoff_ref_2 off_diode ref off_tail off_tail sky130_fd_pr__pfet_01v8 W=21.6 L=0.9 nf=1 ad=6.264 as=6.264 pd=43.78 ps=43.78
+XMoff_ref_3 off_diode ref off_tail off_tail sky130_fd_pr__pfet_01v8 W=21.6 L=0.9 nf=1 ad=6.264 as=6.264 pd=43.78 ps=43.78
+XMoff_ref_4 off_diode ref off_tail off_tail sky130_fd_pr__pfet_01v8 W=21.6 L=0.9 nf=1 ad=6.264 as=6.264 pd=43.78 ps=43.78
+XMoff_ref_5 off_diode ref off_tail off_tail sky130_fd_pr__pfet_01v8 W=21.6 L=0.9 nf=1 ad=6.264 as=6.264 pd=43.78 ps=43.78
+XMoff_out off_first out off_tail off_tail sky130_fd_pr__pfet_01v8 W=21.6 L=0.9 nf=1 ad=6.264 as=6.264 pd=43.78 ps=43.78
 
 * OFF tail
 * as the ON tail
@@ -72,14 +75,14 @@ XMoff_tail_3 off_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29
 
 * OFF mirror load
 * 3:1 as the ON mirror
-XMoff_diode_1 off_diode off_diode vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMoff_diode_2 off_diode off_diode vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMoff_mirror_1 off_first off_diode vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMoff_mirror_2 off_first off_diode vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMoff_mirror_3 off_first off_diode vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMoff_mirror_4 off_first off_diode vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMoff_mirror_5 off_first off_diode vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMoff_mirror_6 off_first off_diode vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMoff_diode_1 off_diode off_diode vss vss sky130_fd_pr__nfet_01v8 W=3.5 L=7 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMoff_diode_2 off_diode off_diode vss vss sky130_fd_pr__nfet_01v8 W=3.5 L=7 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMoff_mirror_1 off_first off_diode vss vss sky130_fd_pr__nfet_01v8 W=3.5 L=7 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMoff_mirror_2 off_first off_diode vss vss sky130_fd_pr__nfet_01v8 W=3.5 L=7 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMoff_mirror_3 off_first off_diode vss vss sky130_fd_pr__nfet_01v8 W=3.5 L=7 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMoff_mirror_4 off_first off_diode vss vss sky130_fd_pr__nfet_01v8 W=3.5 L=7 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMoff_mirror_5 off_first off_diode vss vss sky130_fd_pr__nfet_01v8 W=3.5 L=7 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMoff_mirror_6 off_first off_diode vss vss sky130_fd_pr__nfet_01v8 W=3.5 L=7 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * OFF gain stage
 * sized as the ON gain stage
@@ -94,18 +97,4 @@ XMoff_lift vdd off_second vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 a
 XMoff_inv_p set_off off_second vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoff_inv_n set_off off_second vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Estimated wire loads until the block is drawn
-Cw_out out vss 5f
-Cw_ref ref vss 5f
-Cw_pbias pbias vss 2f
-Cw_on_tail on_tail vss 2f
-Cw_on_diode on_diode vss 2f
-Cw_on_first on_first vss 1f
-Cw_on_second on_second vss 1f
-Cw_set_on set_on vss 2f
-Cw_off_tail off_tail vss 2f
-Cw_off_diode off_diode vss 2f
-Cw_off_first off_first vss 1f
-Cw_off_second off_second vss 1f
-Cw_set_off set_off vss 2f
 .ends golar_comparators

@@ -85,21 +85,4 @@ XMon_hold_low vss on_q vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1
 XMon_lift_high vdd on_qb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMoff_hold_low vss off_q vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMoff_lift_high vdd off_qb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* estimated wire loads, until the block is drawn
-Cwire_on_q on_q vss 1f
-Cwire_on_qb on_qb vss 1f
-Cwire_on_stack_n on_stack_n vss 1f
-Cwire_on_stack_p on_stack_p vss 1f
-Cwire_on_nor_p on_nor_p vss 1f
-Cwire_on_out_b on_out_b vss 1f
-Cwire_on_stack_e on_stack_e vss 1f
-Cwire_off_q off_q vss 1f
-Cwire_off_qb off_qb vss 1f
-Cwire_off_stack_n off_stack_n vss 1f
-Cwire_off_stack_p off_stack_p vss 1f
-Cwire_off_nor_p off_nor_p vss 1f
-Cwire_off_out_b off_out_b vss 1f
-Cwire_off_stack_e off_stack_e vss 1f
-Cwire_adapt_b adapt_b vss 1f
 .ends golar_latches

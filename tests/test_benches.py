@@ -48,6 +48,9 @@ def dut_instance(path):
 # The adapt row and the drawn core's own gain row are taken on the core alone; every other
 # bench judges the whole channel.
 CORE_DECKS = {"adapt.sp", "gain_core.sp"}
+# A drawn detector block's own row is taken on that block alone.
+BLOCK_DECKS = {"latches_sequence.sp": "golar_latches", "comparators_trip.sp": "golar_comparators"}
+CHANNEL_DECKS = [deck for deck in DECKS if deck.name not in BLOCK_DECKS]
 RECEPTOR_DECKS = {"bandwidth.sp", "function.sp", "gain.sp", "noise.sp", "overshoot.sp",
                   "range.sp", "stability.sp", "startup.sp", "supply.sp"}
 
@@ -66,10 +69,18 @@ def test_the_channel_joins_core_comparators_and_latches():
     assert sorted(used) == ["golar_comparators", "golar_core", "golar_latches"]
 
 
-@pytest.mark.parametrize("path", DECKS, ids=lambda path: path.name)
+@pytest.mark.parametrize("path", CHANNEL_DECKS, ids=lambda path: path.name)
 def test_every_bench_but_adapt_judges_the_whole_channel(path):
     cell = dut_instance(path)[-1].lower()
     assert cell == ("golar_core" if path.name in CORE_DECKS else "golar_channel")
+
+
+@pytest.mark.parametrize("name", sorted(BLOCK_DECKS))
+def test_block_benches_instantiate_their_block_once(name):
+    path = ROOT / "benches" / name
+    instances = [line.split() for line in logical_lines(path.read_text()) if line.split()[0][0].lower() == "x"]
+    cells = [words[-1].lower() for words in instances if words[-1].lower().startswith("golar_")]
+    assert cells == [BLOCK_DECKS[name]]
 
 
 # Receptor rows are judged with the detector attached and idle: adapt low, on and off loaded.
@@ -96,7 +107,7 @@ def test_no_bench_defines_the_core_or_a_block(path):
 # Slow mode is entered only by the decks written for it. slow_toggle drives the input from a
 # source of its own, and every other deck ties it to vss.
 SLOW_DECKS = {"adapt_pulse_slow.sp", "events_slow.sp", "flicker_depth_slow.sp", "flicker_slow.sp",
-              "ramp_limit_slow.sp", "slow_bandwidth.sp", "threshold_slow.sp"}
+              "memory_curve_slow.sp", "ramp_limit_slow.sp", "slow_bandwidth.sp", "threshold_slow.sp"}
 SLOW_DRIVEN_DECKS = {"slow_toggle.sp"}
 
 
@@ -106,7 +117,7 @@ def slow_net(path):
     return words[7] if words[-1].lower() == "golar_channel" else words[10]
 
 
-@pytest.mark.parametrize("path", [deck for deck in DECKS if deck.name not in SLOW_DECKS | SLOW_DRIVEN_DECKS],
+@pytest.mark.parametrize("path", [deck for deck in CHANNEL_DECKS if deck.name not in SLOW_DECKS | SLOW_DRIVEN_DECKS],
                          ids=lambda path: path.name)
 def test_default_benches_tie_slow_low(path):
     assert slow_net(path) == "0"
@@ -125,7 +136,7 @@ def test_slow_toggle_drives_slow_through_a_resistor():
     assert len(resistors) == 1
 
 
-@pytest.mark.parametrize("path", [deck for deck in DECKS if deck.name != "stability.sp"], ids=lambda path: path.name)
+@pytest.mark.parametrize("path", [deck for deck in CHANNEL_DECKS if deck.name != "stability.sp"], ids=lambda path: path.name)
 def test_benches_join_pd_and_pd_amp(path):
     ports = dut_instance(path)[1:-1]
     assert len(ports) == 10
@@ -167,7 +178,8 @@ def test_decks_run_one_thread_with_low_gmin(path):
 
 # The latch nodes hold about 1 fC, under ngspice's default chgtol, so a deck without the
 # tighter tolerance can leave a latch at its balance point or flip it inside one step.
-@pytest.mark.parametrize("path", [deck for deck in DECKS if deck.name not in CORE_DECKS], ids=lambda path: path.name)
+@pytest.mark.parametrize("path", [deck for deck in DECKS if deck.name not in CORE_DECKS
+                                  and BLOCK_DECKS.get(deck.name) != "golar_comparators"], ids=lambda path: path.name)
 def test_channel_decks_count_the_latch_charge(path):
     assert re.search(r"^\.option chgtol=1e-17\s*$", path.read_text(), re.MULTILINE)
 

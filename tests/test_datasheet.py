@@ -8,6 +8,7 @@ import textwrap
 from pathlib import Path
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from datasheet import DatasheetError, curves, rows
@@ -707,3 +708,195 @@ def test_a_geometry_check_is_not_called_a_model():
         "model": {"command": "python3 -m model.bench"}})
     assert rows.source_text(config, {"figure": "shield.uncovered_um2"}, ["configured"]) == "drawn layout, geometry"
     assert rows.source_text(config, {"figure": "model.bw_100p_hz"}, ["configured"]) == "model, from the extracted layout"
+
+
+# steps: the overshoot limit and the corners that overlap
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_the_limit_mark_sits_25_percent_past_the_settled_level():
+    time, vectors = curves.read_record(CASES / "overshoot_ss_cold_100p_down.txt", ["v(out)"])
+    out = vectors["v(out)"]
+    before = out[(time > 1.8e-3) & (time < 2e-3)].mean()
+    overshoot = curves.overshoot_pct(time, out, curves.STEP_S, curves.FIT_START_S, tau_min=curves.TAU_MIN_S)
+    assert 10 < overshoot < 25
+    shown = time >= curves.STEP_S - curves.BEFORE_S
+    time_ms, change_mv = (time[shown] - curves.STEP_S) * 1e3, (out[shown] - before) * 1e3
+    peak_time, mark = curves.limit_mark(time_ms, change_mv, overshoot, 25)
+    assert change_mv.min() == pytest.approx(mark / 1.25 * (1 + overshoot / 100))
+    assert 0 < peak_time < 4
+    # the settled level is the end of the record, less the slow drift back toward zero
+    assert mark == pytest.approx(1.25 * (out[-1] - before) * 1e3, rel=0.03)
+    assert mark < change_mv.min() < 0
+
+
+def test_the_step_limits_and_the_tail_fit_are_the_projects_own():
+    assert set(curves.overshoot_limits(curves.CONFIG).values()) == {25.0}
+    post = rows.read_config(curves.CONFIG).benches["overshoot"]["post"]
+    assert f"--fit-start {curves.FIT_START_S * 1e3:g}m" in post and f"--tau-min {curves.TAU_MIN_S * 1e3:g}m" in post
+
+
+def steps_runs(tmp_path, corners):
+    for corner in corners:
+        folder = tmp_path / f"overshoot_{corner}" / "spec" / "overshoot" / corner
+        folder.mkdir(parents=True)
+        for level, _ in curves.STEP_LEVELS:
+            for ratio, _, _ in curves.STEP_RATIOS:
+                shutil.copy(CASES / "overshoot_ss_cold_100p_down.txt", folder / f"overshoot_{level}_{ratio}.txt")
+
+
+def test_steps_plot_with_every_corner_on_the_same_curve(tmp_path):
+    steps_runs(tmp_path, curves.CORNERS)
+    out = tmp_path / "steps.png"
+    assert curves.main(["steps", "--runs", str(tmp_path), "--out", str(out)]) == 0
+    assert out.read_bytes().startswith(b"\x89PNG")
+
+
+def test_a_garbled_step_record_fails(tmp_path, capsys):
+    steps_runs(tmp_path, ["tt"])
+    shutil.copy(CASES / "garbled_row.txt", tmp_path / "overshoot_tt/spec/overshoot/tt/overshoot_20_0.8.txt")
+    assert curves.main(["steps", "--runs", str(tmp_path), "--corners", "tt", "--out", str(tmp_path / "s.png")]) == 1
+    assert "overshoot_20_0.8.txt" in capsys.readouterr().err
+    assert not (tmp_path / "s.png").exists()
+
+
+# events
+
+def events_runs(tmp_path, corners=("ss_hot", "ff_cold"), record=CASES / "events_curve_ss_hot_1.txt"):
+    for corner in corners:
+        run = tmp_path / f"events_curve_{corner}"
+        folder = run / "spec" / "events_curve" / corner
+        folder.mkdir(parents=True)
+        shutil.copy(record, folder / "events_curve_1.txt")
+        scaled = []
+        for number, line in enumerate(Path(record).read_text().splitlines()):
+            if number == 0:
+                scaled.append(line)
+                continue
+            cells = line.split()
+            cells[-1] = f"{20 * float(cells[-1]):.10e}"
+            scaled.append(" ".join(cells))
+        (folder / "events_curve_20.txt").write_text("\n".join(scaled) + "\n")
+        (folder / "run.sp").write_text(f"* run at {corner}, 1.62 V, 70 C, res high, cap high\n")
+        (run / "netlists").mkdir()
+        for name in ("golar_core.spice", "golar_comparators.schematic.spice", "golar_latches.schematic.spice"):
+            (run / "netlists" / name).write_text("* cell\n")
+
+
+def test_events_record_reads_the_pulses_and_the_outputs(tmp_path):
+    events_runs(tmp_path)
+    time, record = curves.read_events(tmp_path, "ss_hot", "1")
+    during = (time > 39) & (time < 41)
+    assert record["light_pct"][during] == pytest.approx(40, abs=1e-6)
+    assert record["change_mv"][during].min() > 78
+    assert record["on"][during].min() > 0.9 * 1.62 and record["off"][during].max() < 0.1 * 1.62
+    later = (time > 60) & (time < 61)
+    assert record["light_pct"][later] == pytest.approx(-40, abs=1e-6)
+    assert record["off"][later].min() > 0.9 * 1.62 and record["on"][later].max() < 0.1 * 1.62
+    assert record["adapt"][(time > 16) & (time < 19)].min() > 1.5
+    assert curves.run_conditions(tmp_path / "events_curve_ss_hot", "events_curve", "ss_hot") == "ss_hot, 1.62 V, 70 C"
+
+
+def test_events_plot(tmp_path):
+    events_runs(tmp_path)
+    out = tmp_path / "events.png"
+    assert curves.main(["events", "--runs", str(tmp_path), "--out", str(out)]) == 0
+    assert out.read_bytes().startswith(b"\x89PNG")
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "wrong level"])
+def test_events_record_missing_garbled_or_of_another_level_fails(tmp_path, capsys, case):
+    events_runs(tmp_path)
+    record = tmp_path / "events_curve_ff_cold/spec/events_curve/ff_cold/events_curve_20.txt"
+    if case == "missing":
+        record.unlink()
+    elif case == "garbled":
+        shutil.copy(CASES / "garbled_row.txt", record)
+    else:
+        shutil.copy(CASES / "events_curve_ss_hot_1.txt", record)
+    out = tmp_path / "events.png"
+    assert curves.main(["events", "--runs", str(tmp_path), "--out", str(out)]) == 1
+    assert "events_curve_20.txt" in capsys.readouterr().err
+    assert not out.exists()
+
+
+# memory
+
+def memory_runs(tmp_path, temps=("0", "27", "70")):
+    """A memory_curve run folder with the known exponential in every mode, ratio and temperature."""
+    lines = (CASES / "memory_curve_default_1.4.txt").read_text().splitlines()
+    for temp in temps:
+        for mode, _ in curves.MEMORY_MODES:
+            for ratio, _, _ in curves.MEMORY_RATIOS:
+                path = curves.memory_path(tmp_path, "tt", temp, mode, ratio)
+                path.parent.mkdir(parents=True, exist_ok=True)
+                if ratio == "1.4":
+                    path.write_text("\n".join(lines) + "\n")
+                    continue
+                mirrored = [lines[0]]
+                for line in lines[1:]:
+                    time, out, ref, adapt, light = (float(cell) for cell in line.split())
+                    mirrored.append(f" {time:.10e}  {2 * ref - out:.10e}  {ref:.10e}  {adapt:.10e}  "
+                                    f"{1 - (light - 1):.10e} ")
+                path.write_text("\n".join(mirrored) + "\n")
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists/golar_core.spice").write_text("* cell\n")
+    return tmp_path
+
+
+@pytest.mark.parametrize("mode", ["default", "slow"])
+def test_memory_share_of_a_known_exponential(mode):
+    time, share, kept = curves.read_memory(CASES / "memory_curve_default_1.4.txt", mode, "1.4")
+    assert kept == pytest.approx(100 * np.exp(-50 / 200), rel=1e-6)
+    assert time[0] == pytest.approx(0) and share[0] == pytest.approx(100)
+    assert time[-1] == pytest.approx(114)
+
+
+def test_memory_share_of_a_fall_in_either_direction(tmp_path):
+    memory_runs(tmp_path, temps=("27",))
+    _, _, kept = curves.read_memory(curves.memory_path(tmp_path, "tt", "27", "default", "0.6"), "default", "0.6")
+    assert kept == pytest.approx(100 * np.exp(-0.25), rel=1e-6)
+
+
+def test_memory_plot_prints_the_share_kept(tmp_path, capsys):
+    memory_runs(tmp_path)
+    out = tmp_path / "memory.png"
+    assert curves.main(["memory", "--runs", str(tmp_path), "--out", str(out)]) == 0
+    assert out.read_bytes().startswith(b"\x89PNG")
+    printed = capsys.readouterr().out
+    assert "slow mode, light ratio 0.6, tt at 70 C: 77.9 % kept 50 ms on" in printed
+    assert printed.count("kept 50 ms on") == 12
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "wrong ratio", "short"])
+def test_memory_record_missing_garbled_or_wrong_fails(tmp_path, capsys, case):
+    memory_runs(tmp_path)
+    record = curves.memory_path(tmp_path, "tt", "70", "slow", "0.6")
+    if case == "missing":
+        record.unlink()
+    elif case == "garbled":
+        shutil.copy(CASES / "garbled_row.txt", record)
+    elif case == "wrong ratio":
+        shutil.copy(CASES / "memory_curve_default_1.4.txt", record)
+    else:
+        record.write_text("\n".join(record.read_text().splitlines()[:40]) + "\n")
+    out = tmp_path / "memory.png"
+    assert curves.main(["memory", "--runs", str(tmp_path), "--out", str(out)]) == 1
+    assert "memory_curve_slow_0.6.txt" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_memory_limit_is_the_memory_rows():
+    assert curves.memory_limit(curves.CONFIG) == 70
+
+
+def test_the_events_curve_deck_is_the_events_bench():
+    """The datasheet deck must replay the events bench exactly, and only write more."""
+    events = (rows.ROOT / "benches/events.sp").read_text().splitlines()
+    curve = (rows.ROOT / "benches/events_curve.sp").read_text().splitlines()
+    assert len(events) == len(curve)
+    differing = [(old, new) for old, new in zip(events[1:], curve[1:]) if old != new]
+    assert [new.split()[0] for _, new in differing] == ["set", "wrdata", "set"]
+    assert all(old.split()[0] == new.split()[0] for old, new in differing)
+    assert differing[1][1].strip() == "wrdata $fname v(on) v(off) v(vdd) v(out) v(xdut.ref) v(adapt) v(light)"

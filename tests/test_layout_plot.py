@@ -78,3 +78,34 @@ def test_size_without_a_boundary_is_the_drawn_extent(tmp_path):
     completed, _ = plot(tmp_path, gds)
     assert completed.returncode == 0, completed.stderr
     assert "130.0 x 90.0 um" in completed.stdout
+
+
+def test_title_takes_a_boundary_larger_than_the_shapes(tmp_path):
+    gds = tmp_path / "golar_latches.gds"
+    write_gds(gds, labels=[("on", 130.0, 20.0, True), ("set_on", 60.0, 45.0, False)], boundary=(-5.0, -4.0, 140.0, 96.0))
+    completed, _ = plot(tmp_path, gds)
+    assert completed.returncode == 0, completed.stderr
+    assert "145.0 x 100.0 um" in completed.stdout
+    assert "pins on, labels set_on" in completed.stdout
+
+
+def test_legend_names_the_drawn_layers_only(tmp_path):
+    gds = tmp_path / "core.gds"
+    write_gds(gds, labels=[("vdd", 0.0, 60.0, True)], boundary=(0.0, 0.0, 130.0, 90.0))
+    completed, _ = plot(tmp_path, gds)
+    assert completed.returncode == 0, completed.stderr
+    assert completed.stdout.rstrip().endswith("legend met3 prBoundary")
+
+
+def test_the_cell_named_after_the_file_is_drawn(tmp_path):
+    gds = tmp_path / "golar_comparators.gds"
+    layout = db.Layout()
+    layout.dbu = 0.001
+    for name, width in (("spare_cell", 40.0), ("golar_comparators", 60.0)):
+        cell = layout.create_cell(name)
+        cell.shapes(layout.layer(68, 20)).insert(db.DBox(0, 0, width, 30.0))
+        cell.shapes(layout.layer(68, 5)).insert(db.DText("out", db.DTrans(db.DVector(0, 10))))
+    layout.write(str(gds))
+    completed, _ = plot(tmp_path, gds)
+    assert completed.returncode == 0, completed.stderr
+    assert "60.0 x 30.0 um" in completed.stdout

@@ -125,6 +125,20 @@ def test_admittance_matches_characteristic():
         assert np.linalg.det(admittance(p, s)) == pytest.approx(determinant(s), rel=1e-9)
 
 
+def test_transcapacitances_act_in_one_direction_only():
+    p = receptor(cm_fb=-1e-15, cm_amp=37e-15, cm_el=10e-15, gm_el=5e-15)
+    s = 2j * math.pi * 1e3
+    y = admittance(p, s)
+    assert y[0, 2] == pytest.approx(-s * p.cpo)
+    assert y[2, 0] == pytest.approx(p.gm - s * (p.cpo + p.cm_amp))
+    assert y[1, 2] == pytest.approx(-(p.gel + s * p.c2))
+    assert y[2, 1] == pytest.approx(-(p.gel + p.gm_el + s * (p.c2 + p.cm_el)))
+    assert y[0, 1] == pytest.approx(-(p.gmf + s * (p.clead + p.cm_fb)))
+    assert y[1, 0] == pytest.approx(-s * p.clead)
+    determinant = Polynomial(characteristic(p))
+    assert np.linalg.det(y) == pytest.approx(determinant(s), rel=1e-9)
+
+
 def test_pair_beside_a_fast_adaptation():
     # The roots of det Y are the eigenvalues of -C^-1 G, found here without the polynomial.
     p = receptor(gel=1e-10)

@@ -81,6 +81,28 @@ def test_unequal_capacitances_are_not_swapped(tmp_path):
         assert getattr(found, field) == pytest.approx(getattr(p, field), rel=5e-3), field
 
 
+def test_each_direction_of_a_coupling_keeps_its_own_transcapacitance(tmp_path):
+    p = dataclasses.replace(TRUE, cm_fb=-1e-15, cm_amp=37e-15, cm_el=10e-15, gm_el=6e-15)
+    write_runs(tmp_path, p)
+    found = extract.parameters(run_in(tmp_path), 0.1, OP, "tt")
+    for field in ("c2", "clead", "cpo", "cm_amp", "cm_el"):
+        assert getattr(found, field) == pytest.approx(getattr(p, field), rel=5e-3), field
+    assert found.cm_fb == pytest.approx(p.cm_fb, abs=0.02e-15)
+    assert found.gm_el == pytest.approx(p.gm_el, rel=0.02)
+
+
+def test_the_coupling_into_vf_sets_the_gain_and_not_the_one_back(tmp_path):
+    # The reverse coupling larger by 10 %, as the element pair's channels make it, must leave A'
+    # and the gain alone; read the wrong way round, the gain would fall by 10 %.
+    p = dataclasses.replace(TRUE, cm_el=0.1 * TRUE.c2)
+    write_runs(tmp_path, p)
+    found = extract.parameters(run_in(tmp_path), 0.1, OP, "tt")
+    assert found.c2 == pytest.approx(TRUE.c2, rel=1e-3)
+    assert abs(receptor.transfer(found, 20.0)) == pytest.approx(abs(receptor.transfer(p, 20.0)), rel=1e-3)
+    swapped = dataclasses.replace(found, c2=found.c2 + found.cm_el, cm_el=-found.cm_el)
+    assert abs(receptor.transfer(swapped, 20.0)) < 0.95 * abs(receptor.transfer(p, 20.0))
+
+
 def test_a_follower_pole_beyond_the_sweep_is_read_from_its_phase(tmp_path):
     p = dataclasses.replace(TRUE, ff=400e3)
     write_runs(tmp_path, p)

@@ -59,6 +59,28 @@ on and off are active high, swing rail to rail and stay high until adapt is rais
 
 A change of about 20 % of the light in either direction fires. A change slower than the receptor's memory does not fire. The memory bench reads how much of a ±40 % step at 1 nA is left 50 ms after it, and it is at least 70 % at every corner in both directions (README results, memory rows). The element that forgets a change sits in a floating n-well, so a darkening is held about as long as a brightening, also at 70 C.
 
+### Electrical interface
+
+on, off and adapt are logic at the channel's own supply, 1.62 to 1.98 V. A microcontroller on a 3.3 V supply needs a level shifter in each direction: its input may not read 1.62 V as high, and adapt drives thin-oxide 1.8 V gates that must not see more than the channel's supply.
+
+| Pin | Level | Notes |
+|---|---|---|
+| on, off | vss to vdd | driven from the latch through two inverters, the last one nfet 0.42/0.15 and pfet 0.84/0.25. Every bench loads each pin with 1 pF, and a larger load slows the edges in proportion. Nothing above 1 pF is simulated. |
+| adapt, low | below 0.5 V | the core's adapt NOR trips at 0.55 to 0.62 V and the latches' adapt inverter at 0.59 to 0.66 V |
+| adapt, high | above 1.0 V | a set latch is cleared once adapt passes 0.70 to 0.91 V, where the reset NOR lets go of it |
+
+While adapt is high the channel is blind. The adapt switch holds vo on vf and both latches are held clear, so a change of light while adapt is high is lost in either mode, and the channel re-arms at whatever light there is when adapt falls.
+
+The adapt levels come from `signoff sim datasheet/golar_datasheet.toml adapt_threshold --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` (benches/adapt_threshold.sp, the extracted core with the comparators and latches as schematics). The bench sets on with a +40 % step at 1 nA, then ramps adapt from 0 to vdd over 10 ms and back, and reads the level of adapt at which each gate's output crosses half the supply. A ramp is used instead of a DC sweep, so that the latch holds its state until adapt clears it. Both gates trip at the same level on the way up and the way down. The lowest trip points are at ss_hot and the highest at ff_cold, and the clearing level is highest at ff_hot:
+
+| Corner | Core's adapt NOR | Latches' adapt inverter | on cleared |
+|---|---|---|---|
+| tt | 0.59 V | 0.63 V | 0.80 V |
+| ss_cold | 0.57 V | 0.60 V | 0.70 V |
+| ss_hot | 0.55 V | 0.59 V | 0.74 V |
+| ff_cold | 0.62 V | 0.66 V | 0.86 V |
+| ff_hot | 0.60 V | 0.64 V | 0.91 V |
+
 ### Default and slow mode
 
 slow selects between two modes. Change it only while adapt is high.
@@ -73,7 +95,7 @@ slow selects between two modes. Change it only while adapt is high.
 
 Use the default mode under daylight or steady light, where its sub-ms latency is worth having. Under mains lighting the light flickers at twice the mains frequency. About 10 % of flicker is usual under incandescent lamps, 30 % under fluorescent lamps on magnetic ballasts, and up to 100 % under cheap LED lamps. adapt stores the light of the instant it falls, so in the default mode a flicker near 10 % can raise an output when adapt falls at a trough or a peak. In slow mode the receptor itself averages the light, and out and ref both come from the slowed loop. `make characterise` records each mode's largest flicker that raises nothing, the slowest ramp that still fires and the shortest adapt pulse that re-arms, at every corner, into doc/characterisation.md. It has not been run on the present core yet. A development run at tt on the schematic (`python3 -m characterise.run --schematic --corners tt`), before the core was drawn again, gave 8.9 % of flicker in the default mode and 35.9 % in slow mode as the largest that raises nothing (the worst of the two release phases and light levels), ±40 % ramps of 3 s still firing in both modes (the search's bound), and 99 us and 3.3 ms as the shortest adapt pulse that re-arms in the default and slow mode.
 
-In slow mode every mirror of the core runs at a tenth of its current and the amplifier at tens of pA, so the loop settles in tens of ms. adapt must then stay high for 40 ms, both for a re-arm and after slow rises, and 10 ms after slow falls. A change of light while adapt is high is lost in either mode.
+In slow mode every mirror of the core runs at a tenth of its current and the amplifier at tens of pA, so the loop settles in tens of ms. adapt must then stay high for 40 ms, both for a re-arm and after slow rises, and 10 ms after slow falls.
 
 ## Blocks
 
@@ -256,7 +278,7 @@ The detector's rows are the project's own too. Each logic bench writes on, off a
 | Bench | What it does | Row |
 |---|---|---|
 | events | From the adapted state at 1 nA and 20 nA, 5 ms pulses of +5 %, -5 %, +40 % and -40 %, with adapt held 5 ms after each | events_tt and events, no wrong output |
-| threshold | Bisects the step size to 0.5 % of contrast at 1 nA and 20 nA, from a 5 % step that must not fire and a 50 % step that must | threshold_on and threshold_off, 10 to 35 %, also over 30 mismatch samples at tt |
+| threshold | Bisects the step size to 0.1 % of contrast at 1 nA and 20 nA, from a 5 % step that must not fire and a 50 % step that must | threshold_on and threshold_off, 10 to 35 %, also over 30 mismatch samples at tt |
 | ramp | ±40 % over 5 ms at 1 nA | ramp, no wrong output |
 | latency | +100 % step at 100 pA, from the middle of the light edge to on at half the supply | latency, 3 ms or less |
 | supply_step | ±50 mV on vdd with 10 us edges at 1 nA and 20 pA | supply_step, no output |
@@ -313,6 +335,8 @@ make results     # the README's results table, from what make signoff left in bu
 make crossings   # every bench once at each crossing, outside CI, into doc/crossings.md and the README
 make model-sweep # the model and the extracted core from 20 pA to 20 nA at each corner, into build/model/
 make datasheet   # the datasheet's curves, its row table and the README's results, after make signoff and make model-sweep
+make datasheet-events # the events sequence at ss_hot and ff_cold into doc/golar_events.png (part of make datasheet)
+make datasheet-memory # out - ref after a +-40 % step in each mode at 0, 27 and 70 C into doc/golar_memory.png (likewise)
 make plot-layout # the layout picture, with $PYTHON_EXE (KLayout's Python module)
 make characterise # flicker, ramp and adapt-pulse limits of each mode at each corner, outside CI, into doc/characterisation.md
 ```
@@ -322,6 +346,19 @@ The last line of each configuration's `signoff run` is its verdict, and only SIG
 The long targets print one line per finished run (bench, corner, ok or failed, seconds) and keep signoff's output in each run's folder. `make crossings` runs `CROSSING_WORKERS` runs at a time (4 by default) and `make model-sweep` runs `MODEL_WORKERS` corners at a time (3 by default), for example `make crossings CROSSING_WORKERS=2` on a shared machine. `make characterise` takes `CHARACTERISE_WORKERS` (3 by default), and `signoff run` itself takes `-j N` for the number of simulations at once, for example `signoff run signoff/golar.toml -j 3`.
 
 `.ci/run` installs the packages, runs `make check`, draws the core, runs `signoff run` on each configuration and prints signoff/pending.
+
+The run times below were measured on this project's 8-core machine. Those marked as measured here were taken with other jobs sharing it, and the rest come from the last full runs.
+
+| Command | Time | Source |
+|---|---|---|
+| `make check` | about 50 s for the tests | measured here |
+| `make layout` | 3 s for golar_core in Magic | measured here |
+| `signoff run signoff/golar_core.toml` | 16 s with `-j 2` | measured here |
+| `signoff run signoff/golar.toml` | 438 s, 412 s of it in the spec check | the check times in report.json of the last run, on every core |
+| `.ci/run` | about 8 minutes | the last clean-clone run, on 8 cores |
+| `make datasheet-events`, `make datasheet-memory` | about 15 s and 2.5 minutes | measured here, one simulation at a time |
+
+These grow once the comparators and latches are drawn, since every channel bench then takes their extracted netlists and each block adds a configuration of its own. By default `signoff run` uses every core. On a shared machine, `signoff run CONFIG -j N` runs at most N simulations at once, for example `signoff run signoff/golar.toml -j 2`, at the cost of a proportionally longer run.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
