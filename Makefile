@@ -50,10 +50,10 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "layout: magic wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
 
-# picture of the drawn core for the datasheet, with KLayout's Python module
-plot-layout: doc/golar_core_layout.png
+# pictures of the drawn blocks for the datasheet, with KLayout's Python module
+plot-layout: $(foreach cell,$(LAYOUT_CELLS),doc/$(cell)_layout.png)
 
-doc/golar_core_layout.png: build/layout/golar_core.gds layout/plot.py
+doc/%_layout.png: build/layout/%.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
 # Each configuration's last line is its verdict, and only SIGNOFF PASS is signed off.

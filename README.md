@@ -4,7 +4,7 @@ GOLAR is one channel of a light-change detector for SKY130, built from 1.8 V dev
 
 The receptor is the adaptive circuit of Delbruck's thesis (Investigations of Analog VLSI Visual Transduction and Motion Processing, chapter 2): a feedback transistor from the photodiode node, a cascoded inverting amplifier, and a MIM capacitive divider with the expansive element across its upper capacitor, which sets the gain. The detector needs no memory of its own. It compares the output with a copy of the receptor's adapted level, so the receptor's adaptation is what it remembers, and two comparators and two latches turn the difference into events.
 
-The channel is hand-written SPICE for ngspice. The receptor core is drawn in Magic from the kit's device generators, while the comparators and latches are schematics with estimated wire loads and are not drawn yet. Every channel bench simulates the extracted core with the schematic detector at five corners, and three benches take the core alone. A slow mode, selected by the input slow, lowers the receptor's bandwidth to about 10 Hz so that the channel tolerates the flicker of mains lighting. A Python model of the receptor loop takes its parameters from open-loop runs of the same extracted core and agrees with it within 3.5 % on bandwidth at 100 pA. The datasheet is [doc/datasheet.md](doc/datasheet.md).
+The channel is hand-written SPICE for ngspice. The receptor core, the comparators and the latches are each drawn in Magic from the kit's device generators, with a LEF abstract of each. Every channel bench simulates all three as extracted at five corners, and three benches take one block alone: the adapt bench and the core's own gain bench take the core, and each detector block has a bench of its own. A slow mode, selected by the input slow, lowers the receptor's bandwidth to about 10 Hz so that the channel tolerates the flicker of mains lighting. A Python model of the receptor loop takes its parameters from open-loop runs of the same extracted core and agrees with it within 0.3 % on bandwidth and 0.2 % on gain from 20 pA to 20 nA. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -44,7 +44,7 @@ Every receptor bench instantiates golar_channel with adapt held low and 1 pF on 
 
 ref is vf through a follower equal to the output follower, so out - ref is the change of light on the short time scale and returns to zero as the receptor adapts. There is no differencer and no reset switch on the analog side. While adapt is high, the core's adapt switch shorts vo to vf, and the receptor takes the present light as adapted.
 
-Two comparators watch out - ref. Each has a pfet_01v8 input pair of 12/0.5 units with its n-well tied to its own tail, a tail of three 1 nA pfet units (1/4), an nfet mirror load with a 3:1 ratio (2/4 units), a gain stage referenced to vss (an nfet 2/2 with a 1 nA pfet load) and an inverter (0.42/0.5) to full logic levels. We need the gain stage because the high level of a pfet pair's output only reaches its tail, 0.8 to 1.1 V, which is about an inverter's trip point at 1.98 V. The ON pair has three input units on out and one on ref, and the OFF pair five on ref and one on out. With the 3:1 mirror the effective ratios are 9 and 15, so ON trips at out - ref = n VT ln 9 and OFF at ref - out = n VT ln 15, with n about 1.4 for this pair at L = 0.5. At tt that is about +78 mV and -96 mV. The receptor's gain is proportional to VT as well, so the threshold in contrast holds over temperature without trim. The bias is an nfet 2/4 on ibias, which takes 2/5 of the 5 nA bench current, into a pfet diode of two 1/4 units. A 2/2 pfet gate capacitor from each gain-stage output to vdd keeps set_on and set_off low while the supply ramps up, so the two latches never race each other at power-up.
+Two comparators watch out - ref. Each has a pfet_01v8 input pair of 21.6/0.9 units with its n-well tied to its own tail, a tail of three 1 nA pfet units (1/4), an nfet mirror load with a 3:1 ratio (3.5/7 units), a gain stage referenced to vss (an nfet 2/2 with a 1 nA pfet load) and an inverter (0.42/0.5) to full logic levels. We need the gain stage because the high level of a pfet pair's output only reaches its tail, 0.8 to 1.1 V, which is about an inverter's trip point at 1.98 V. The ON pair has three input units on out and one on ref, and the OFF pair five on ref and one on out. With the 3:1 mirror the effective ratios are 9 and 15, so ON trips at out - ref = n VT ln 9 and OFF at ref - out = n VT ln 15, with n about 1.4 for this pair. At tt that is about +78 mV and -96 mV. The receptor's gain is proportional to VT as well, so the threshold in contrast holds over temperature without trim. The bias is an nfet 2/4 on ibias, which takes 2/5 of the 5 nA bench current, into a pfet diode of two 1/4 units. A 2/2 pfet gate capacitor from each gain-stage output to vdd keeps set_on and set_off low while the supply ramps up, so the two latches never race each other at power-up.
 
 Each comparator sets a latch, and the first event wins. For on, the set gate is on_qb = not(on_q or (set_on and off_qb and adapt_b)), the reset is a NOR, on_q = nor(adapt, on_qb), and the pin is driven from on_q through two inverters. off is built the same way. Blanking is taken from the other latch's qb node, not from its loaded pin, so once on is set, off cannot be set until adapt has cleared both. adapt_b comes from one inverter with a low trip point (about 0.6 V), below the 0.7 to 0.9 V at which the reset NORs let go. As adapt rises, both set gates close before either reset releases the blanking (design notes, A glitch on on at adapt's rising edge). The logic pfets are 0.84/0.25 to keep leakage down. The latches are skewed toward the clear state at power-up: the loop nfet is doubled, the loop pfet is a quarter as strong, and 4/4 MOS gate capacitors hold q to vss and lift qb with vdd. The two latches have 38 MOS devices and leak a few pA at tt.
 
@@ -111,7 +111,7 @@ In slow mode every mirror of the core runs at a tenth of its current and the amp
 | golar_latches | spice/golar_latches.spice | vdd vss set_on set_off adapt on off | the on and off latches with blanking, their reset by adapt, the pin buffers, the adapt_b inverter and the power-up skew capacitors |
 | golar_channel | spice/golar_channel.spice | vdd vss iref pd pd_amp adapt slow out on off | golar_core, golar_comparators and golar_latches, joined, and the element well's junction to the substrate |
 
-golar_core is drawn, and the benches simulate it as extracted by Magic. golar_comparators and golar_latches are schematics with estimated wire loads on their nodes (1 to 5 fF). golar_channel only joins the three cells and is not listed in signoff, which supplies each cell's netlist to the benches that include it.
+golar_core, golar_comparators and golar_latches are drawn, and the channel benches simulate each as extracted by Magic. The comparators' units are 3.2 times the area of the first 12/0.5 pair and their mirror units three times the first 2/4, because the kit draws each device's mismatch from its area alone and the threshold sigma goal is 0.75 % of contrast. golar_channel only joins the three cells and is not listed in signoff, which supplies each cell's netlist to the benches that include it.
 
 ibias is the gate line of the mirror, which sets both follower sinks and the comparator bias. The photodiode is a bench model (benches/photodiode.spice) and is never part of the channel: an ideal 1 pF, the light current through an ideal junction so that .noise sees its 2qI shot noise, and the dark current of the kit's n-well photodiode law for 110 x 110 um (0.7 pA at 27 C, 180 pA at 70 C) with its own shot noise.
 
@@ -132,7 +132,7 @@ ref and ibias are ports of golar_core and nets inside the channel. ref is vf thr
 
 ![golar_core as drawn, 138.8 x 98.8 um](doc/golar_core_layout.png)
 
-The core is 138.8 x 98.8 um inside its prBoundary. The comparators and latches are not drawn yet, so the core is the only layout. The picture is generated by `make plot-layout` (layout/plot.py) from the GDS that `make layout` draws, with the pins at the edge and a 20 um scale bar.
+The core is 138.8 x 98.8 um inside its prBoundary, the comparators 67 x 84 um and the latches 65.0 x 25.2 um. The pictures are generated by `make plot-layout` (layout/plot.py) from the GDS that `make layout` draws, with the pins at the edge and a 20 um scale bar.
 
 The photodiode is meant to sit north of the core, where pd and pd_amp leave side by side at the north-west corner of the MIM field. out and ref leave together at the south-west corner, away from the bias pins, and iref, ibias, adapt and slow leave on the west edge beside the mirror and the adapt gate. vdd and vss are straps on met4 along the north and south edges.
 
@@ -362,23 +362,25 @@ These grow once the comparators and latches are drawn, since every channel bench
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/golar.toml | models | every row of the specification and the project's own rows, on benches of the whole channel (extracted core, schematic comparators and latches), the adapt bench and the model bench; the faults lead_cap_to_ground, amplifier_bias_quarter, on_ratio_on_wrong_side and slow_leg_switch_inverted |
-| signoff/golar_core.toml | analog | the drawn core alone: DRC, LVS, extraction, the gain row on benches/gain_core.sp without the detector, and the shield and pin rows of layout/shield.py; the fault cascode_gate_on_mirror_bus |
+| signoff/golar.toml | models | every row of the specification and the project's own rows, on benches of the whole channel (the core, comparators and latches extracted), the adapt bench and the model bench; the faults lead_cap_to_ground, amplifier_bias_quarter, on_ratio_on_wrong_side and slow_leg_switch_inverted |
+| signoff/golar_core.toml | analog | the drawn core alone: DRC, LVS, LEF, extraction, the gain row on benches/gain_core.sp without the detector, and the shield and pin rows of layout/shield.py; the fault cascode_gate_on_mirror_bus |
+| signoff/golar_comparators.toml | analog | the drawn comparators alone: DRC, LVS, LEF, extraction, the trip points from a DC sweep of out - ref (benches/comparators_trip.sp) at every corner and over 30 mismatch samples, and the shield and pin rows; the fault off_reference_finger_on_out |
+| signoff/golar_latches.toml | analog | the drawn latches alone: DRC, LVS, LEF, extraction, the set, blank and clear sequence (benches/latches_sequence.sp), and the shield and pin rows |
 
-The five planted faults are patches in tests/faults/. lead_cap_to_ground moves both Clead units' bottom plates from pd to vss in the schematic and in the MIM field alike, so the core is drawn again and still matches, and the model's overshoot row at 20 pA must fail on the extracted circuit. It once failed the function row through a limit cycle at 20 pA, but the element pair of the present core conducts too little after the decade step for the loop to oscillate (design notes). amplifier_bias_quarter draws the amplifier's bias mirror device 2 um wide instead of 8 um, in the schematic and the Magic script alike, and the model's bandwidth row must fail, since the amplifier's gm falls to a quarter. cascode_gate_on_mirror_bus drops the amplifier cascode's gate onto the mirror gate bus in the layout script only, and LVS must fail. on_ratio_on_wrong_side swaps the gate nets of the ON comparator's input pair, so the three-unit side sits on ref and on answers a fall of light instead of a rise, and the events_tt row must fail. The detector is not drawn yet, so this fault is planted in the schematic alone and has no build step. slow_leg_switch_inverted drives the default bias leg's switch from slow instead of its complement, in the schematic and the Magic script alike, so slow never slows the loop, and the slow_bandwidth row must fail.
+The six planted faults are patches in tests/faults/. lead_cap_to_ground moves both Clead units' bottom plates from pd to vss in the schematic and in the MIM field alike, so the core is drawn again and still matches, and the model's overshoot row at 20 pA must fail on the extracted circuit. It once failed the function row through a limit cycle at 20 pA, but the element pair of the present core conducts too little after the decade step for the loop to oscillate (design notes). amplifier_bias_quarter draws the amplifier's bias mirror device 2 um wide instead of 8 um, in the schematic and the Magic script alike, and the model's bandwidth row must fail, since the amplifier's gm falls to a quarter. cascode_gate_on_mirror_bus drops the amplifier cascode's gate onto the mirror gate bus in the layout script only, and LVS must fail. on_ratio_on_wrong_side swaps the gate nets of the ON comparator's input pair, so the three-unit side sits on ref and on answers a fall of light instead of a rise, and the events_tt row must fail. It is planted in the schematic and in the comparator script's finger list alike, so the comparators are drawn again. off_reference_finger_on_out puts one finger of an OFF reference unit on out in the comparator script only, and the block's trip_off row must fail (the OFF trip reads the sweep's 300 mV bound). slow_leg_switch_inverted drives the default bias leg's switch from slow instead of its complement, in the schematic and the Magic script alike, so slow never slows the loop, and the slow_bandwidth row must fail.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, golar_core, the detector's golar_comparators and golar_latches, and golar_channel |
-| layout/ | the Magic script of the core (golar_core.tcl, MIM field and transistors), the shield and pin check (shield.py) and the picture script |
+| layout/ | the Magic scripts of the core (golar_core.tcl, MIM field and transistors), the comparators and the latches, the shield and pin check (shield.py) and the picture script |
 | benches/ | the ngspice testbenches of the channel and of the core alone, and the bench photodiode |
 | measure/ | the measurement scripts that benches run after ngspice (tail fit, -3 dB search, noise integral, Tian loop gain, start-up time, logic windows of the detector benches) |
 | model/ | the receptor model, its parameter runs on the extracted core, the model bench and the light sweep |
 | datasheet/ | the scripts that draw the datasheet's curves and fill its row table |
 | crossings/ | the crossing corners and the script that runs and judges them |
-| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| signoff/ | the four sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/, and planted faults in tests/faults/ |
 | doc/ | the datasheet and its curves, the design review table, the design notes, the crossing table and the layout picture |
 
