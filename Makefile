@@ -41,10 +41,10 @@ check: layout $(PACKAGES)
 	$(PYTHON) -m pytest -q
 
 # drawn blocks, one Magic script each, into build/layout as GDS and LEF
-LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/golar_*.tcl)))
 layout: $(foreach cell,$(LAYOUT_CELLS),build/layout/$(cell).gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/primitives.tcl
 	@mkdir -p build/layout
 	rm -f $@ build/layout/$*.lef
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
@@ -116,7 +116,8 @@ DATASHEET_CONFIG := datasheet/golar_datasheet.toml
 EVENT_CORNERS := ss_hot ff_cold
 MEMORY_CORNER := tt
 MEMORY_TEMPS := 0,27,70
-DATASHEET_INPUTS := build/layout/golar_core.gds build/model/sweep.csv build/model/noise_tt_100p.csv \
+MODEL_RECORD := build/signoff/golar/spec/model/tt/light_0.1n/parameters.json
+DATASHEET_INPUTS := build/layout/golar_core.gds build/model/sweep.csv build/model/noise_tt_100p.csv $(MODEL_RECORD) \
 	$(foreach config,$(CONFIGS),$(addprefix build/signoff/$(basename $(notdir $(config)))/,spec/table.md spec/values.csv report.json))
 
 .PHONY: datasheet datasheet-inputs datasheet-steps datasheet-events datasheet-memory
@@ -126,30 +127,30 @@ datasheet: datasheet-steps datasheet-events datasheet-memory
 	$(PYTHON) -m datasheet.curves noise --noise build/model/noise_tt_100p.csv --out doc/golar_noise_spectrum.png
 	$(PYTHON) -m datasheet.rows --doc doc/datasheet.md --readme README.md $(CONFIGS)
 	$(PYTHON) -m datasheet.detector --doc doc/datasheet.md --config $(CHANNEL) --memory build/datasheet/memory_curve
+	$(PYTHON) -m model.table --doc doc/datasheet.md --run $(MODEL_RECORD)
 
 datasheet-inputs: $(PACKAGES)
 	@missing=""; for file in $(DATASHEET_INPUTS); do test -s $$file || missing="$$missing $$file"; done; \
 	if [ -n "$$missing" ]; then echo "datasheet: missing$$missing (run make signoff and make model-sweep first)"; exit 1; fi
 
-# corners only: the curves leave the mismatch samples out
-datasheet-steps: datasheet-inputs
+# One datasheet run of bench $(3) of configuration $(1) at each corner of $(2), into build/datasheet.
+# Corners only: the curves leave the mismatch samples out.
+define corner_runs
 	@mkdir -p build/datasheet
-	@for corner in $(DATASHEET_CORNERS); do \
-	  log=build/datasheet/overshoot_$$corner.log; start=$$SECONDS; \
-	  if $(SIGNOFF) sim $(CHANNEL) overshoot --corner $$corner --samples 0 -j 1 --out build/datasheet/overshoot_$$corner > $$log 2>&1; \
-	  then echo "overshoot  $$corner  ok  $$((SECONDS - start)) s"; \
-	  else echo "overshoot  $$corner  failed  $$((SECONDS - start)) s, see $$log"; tail -20 $$log; exit 1; fi; \
+	@for corner in $(2); do \
+	  log=build/datasheet/$(3)_$$corner.log; start=$$SECONDS; \
+	  if $(SIGNOFF) sim $(1) $(3) --corner $$corner --samples 0 -j 1 --out build/datasheet/$(3)_$$corner > $$log 2>&1; \
+	  then echo "$(3)  $$corner  ok  $$((SECONDS - start)) s"; \
+	  else echo "$(3)  $$corner  failed  $$((SECONDS - start)) s, see $$log"; tail -20 $$log; exit 1; fi; \
 	done
+endef
+
+datasheet-steps: datasheet-inputs
+	$(call corner_runs,$(CHANNEL),$(DATASHEET_CORNERS),overshoot)
 
 # the events sequence at a hot and a cold corner, with out - ref and adapt written, and its picture
 datasheet-events: layout $(PACKAGES)
-	@mkdir -p build/datasheet
-	@for corner in $(EVENT_CORNERS); do \
-	  log=build/datasheet/events_curve_$$corner.log; start=$$SECONDS; \
-	  if $(SIGNOFF) sim $(DATASHEET_CONFIG) events_curve --corner $$corner --samples 0 -j 1 --out build/datasheet/events_curve_$$corner > $$log 2>&1; \
-	  then echo "events_curve  $$corner  ok  $$((SECONDS - start)) s"; \
-	  else echo "events_curve  $$corner  failed  $$((SECONDS - start)) s, see $$log"; tail -20 $$log; exit 1; fi; \
-	done
+	$(call corner_runs,$(DATASHEET_CONFIG),$(EVENT_CORNERS),events_curve)
 	$(PYTHON) -m datasheet.curves events --runs build/datasheet --corners "$(EVENT_CORNERS)" --out doc/golar_events.png
 
 # out - ref after a +-40 % step in each mode, one run of both benches swept over temperature, and its picture

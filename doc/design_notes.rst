@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while building the channel, with its cause and its fix. Figures are from ngspice on the schematic unless an entry says otherwise.
+Each entry is a failure met while building the channel, with its cause and its fix. Figures are from ngspice on the schematic unless an entry says otherwise. The last full sign-off run is ``signoff run signoff/golar.toml`` from a clean clone, with the core, the comparators and the latches all drawn and extracted, and entries that quote it describe the present design.
 
 The .ac gain came out 11 times low
 ----------------------------------
@@ -11,7 +11,7 @@ The first bench photodiode set the bias of its light junction with ``ln(1 + v(li
 The gain was 1.25 V/dec at typical
 ----------------------------------
 
-With A' near 19 as first planned, the +10 % step at 1 nA gave 1.25 V/dec at tt. The feedback nfet moves vf by 81 mV a decade and the low-threshold follower passes about 0.85 of vo, both more than the plan assumed. At ff_hot the gain per decade of diode current would have come within 5 % of the 1.5 V/dec limit. C1 went from 18 to 15 units, and to 14 once the phase-lead capacitor (below) added to A'. The gain is now 1.07 V/dec at tt and 0.96 to 1.04 at the other corners.
+With A' near 19 as first planned, the +10 % step at 1 nA gave 1.25 V/dec at tt. The feedback nfet moves vf by 81 mV a decade and the low-threshold follower passes about 0.85 of vo, both more than the plan assumed. At ff_hot the gain per decade of diode current would have come within 5 % of the 1.5 V/dec limit. C1 went from 18 to 15 units, and to 14 once the phase-lead capacitor (below) added to A'. The retune later took it to 12 units, with the larger Clead and the met5 plane on vf counted (Receptor margin retune). On the extracted core the gain bench of the last full sign-off run reads 1.05 to 1.06 V/dec at tt and 0.95 to 1.03 V/dec at the other corners.
 
 A limit cycle at 20 pA after a decade step
 ------------------------------------------
@@ -20,7 +20,7 @@ The function bench steps the light from 2 pA to 20 pA and waits 50 ms. Built as 
 
 The cause is the expansive element. After the step vo rails, the element conducts nA, and its conductance shunts C2. The divider stops attenuating vo, the loop gain rises toward A' times its small-signal value, and the loop stays unstable as long as the swing keeps the element conducting. Replacing the element by a fixed resistor across C2 showed the threshold: 10 GOhm was stable, 3 GOhm oscillated, 1 GOhm diverged, so the loop at 20 pA tolerates only a few pA through the element. A longer element (L = 8 um), an element without its vf junction and twice the vo load all still oscillated.
 
-The fix is one MIM unit (Clead, about 206 fF) from vf to pd, in the feedback block. It puts a zero at kappa (I + Id) / (UT Clead) into the loop, which tracks the light, so it damps the dim levels where Q is high and does little at 20 nA. The peaking at 20 pA fell from 2.0 to 1.2, and the decade step at 20 pA now settles within about 10 ms at every corner. The vo load went from 8 to 6 units to win back the bandwidth that the phase-lead capacitor took from pd. The planted fault ``tests/faults/lead_cap_to_ground.patch`` moves Clead's bottom plate to vss. It failed the function row until the floating-well element, and now fails the model's overshoot row at 20 pA (below, The Clead fault no longer failed the function row).
+The fix was one MIM unit (Clead, about 206 fF) from vf to pd, in the feedback block. It puts a zero at kappa (I + Id) / (UT Clead) into the loop, which tracks the light, so it damps the dim levels where Q is high and does little at 20 nA. The peaking at 20 pA fell from 2.0 to 1.2, and the decade step at 20 pA then settled within about 10 ms at every corner. The vo load went from 8 to 6 units to win back the bandwidth that the phase-lead capacitor took from pd. The retune later made Clead two 8.66 um units, about 1.5 units of the field (Receptor margin retune). The planted fault ``tests/faults/lead_cap_to_ground.patch`` moves Clead's bottom plate to vss. It failed the function row until the floating-well element, and now fails the model's overshoot row at 20 pA (below, The Clead fault no longer failed the function row).
 
 The function gain read 20 % low above 1 nA
 -------------------------------------------
@@ -30,7 +30,7 @@ The function bench first read out 8 ms after the +10 % edge and gave 0.79 V/dec 
 The bandwidth fell at 70 C
 --------------------------
 
-With eight load units the bandwidth at 100 pA was 514 Hz at ss_hot against 685 Hz at ss_cold. When hot, the dark current (180 pA) overdamps the loop and the response is limited by the amplifier pole, kappa gm / (A' Co), and gm = kappa Ib / UT falls with temperature. The phase-lead capacitor damps the cold corners, so the load could come down to six units. ss_hot is now the lowest corner at 575 Hz and ff_cold has the most overshoot (18.4 % on the -20 % step).
+With eight load units the bandwidth at 100 pA was 514 Hz at ss_hot against 685 Hz at ss_cold. When hot, the dark current (180 pA) overdamps the loop and the response is limited by the amplifier pole, kappa gm / (A' Co), and gm = kappa Ib / UT falls with temperature. The phase-lead capacitor damps the cold corners, so the load could come down to six units. ss_hot was then the lowest corner at 575 Hz and ff_cold had the most overshoot (18.4 % on the -20 % step), both on the schematic. The retune doubled the bias, and in the last full sign-off run the hot corners are no longer the slowest (953 Hz at ss_hot, 1166 Hz at ff_hot), while tt and ss_cold are the lowest at 805 Hz. ff_cold still has the most overshoot, 16.2 % on the -20 % step.
 
 The start-up reference was taken at 0 V
 ---------------------------------------
@@ -55,17 +55,17 @@ The transistor generator places a new device by its guard ring's centreline and 
 No via4 on a MIM top plate
 --------------------------
 
-The vf top plates are joined on met5 across the rows beside C2. Magic refuses a via4 on a top plate over the plate's own via3 contacts ("Can't overlap those layers"), although the KLayout deck allows it. The met5 bars land on met4 tabs and bridges outside the capacitor area instead.
+The first drawing joined the vf top plates on met5 across the rows beside C2. Magic refuses a via4 on a top plate over the plate's own via3 contacts ("Can't overlap those layers"), although the KLayout deck allows it, so the met5 bars landed on met4 tabs and bridges outside the capacitor area. Those bars went when the vss plane took met5, and vf now runs on met4 and below (No met5 left for vf in the field).
 
 vo coupled into vf at the field's corners
 -----------------------------------------
 
-The first field put a Cload plate 2 um from a C1 plate at each corner of the active array, which added 0.35 fF of vo to vf at each place, all of it across C2 in effect. A met4 line on vss now runs between the two plates. The field's vo to vf coupling outside C2 is 0.72 fF, and the whole core's about 1.8 fF, under the 2 fF (1 % of C2) that the layout allows. Most of what the transistor side adds is the element's own gate contacts over its vo well.
+The first field put a Cload plate 2 um from a C1 plate at each corner of the active array, which added 0.35 fF of vo to vf at each place, all of it across C2 in effect. A met4 line on vss now runs between the two plates. That field's vo to vf coupling outside C2 was 0.72 fF, and the whole core's about 1.8 fF, under the 2 fF (1 % of C2) that the layout allows. The present core, under the plane, has 1.7 fF (pd has to go round C2's vo line). Most of what the transistor side adds is the element's own gate contacts over its vo well.
 
 The bandwidth margin shrank on the extracted core
 -------------------------------------------------
 
-On the schematic with estimated wire loads the bandwidth at 100 pA was 575 Hz at ss_hot. On the extracted core it is 528 Hz, 5.5 % above the 500 Hz limit, and the tt mismatch samples reach down to 525 Hz. The drawn core has 126 fF from vo to vss and 163 fF from vf to vss, where the schematic estimated 10 fF and 5 fF. About 9.5 fF of that comes from every MIM unit: Magic's extraction counts met4 over the unit's met3 bottom plate (84 aF/um2 and its fringe), although the capm plate lies between them on the same net as the met4. That is 57 fF on vo and 133 fF on vf, and 9.5 fF more across C2 and across Clead. We keep the extraction as signoff makes it, which errs on the slow side, and leave the circuit as it is, because raising the amplifier bias to win the margin back would move the overshoot at ff_cold (16.7 % on the -20 % step) toward its 25 % limit.
+On the schematic with estimated wire loads the bandwidth at 100 pA was 575 Hz at ss_hot. On the first drawn core, before the light shield and the retune, it was 528 Hz, 5.5 % above the 500 Hz limit, and the tt mismatch samples reached down to 525 Hz. That core had 126 fF from vo to vss and 163 fF from vf to vss, where the schematic estimated 10 fF and 5 fF. About 9.5 fF of that comes from every MIM unit: Magic's extraction counts met4 over the unit's met3 bottom plate (84 aF/um2 and its fringe), although the capm plate lies between them on the same net as the met4. With the 14 C1 units of that build it was 57 fF on vo and 133 fF on vf, and 9.5 fF more across C2 and across Clead. We keep the extraction as signoff makes it, which errs on the slow side. At the time we left the circuit as it was, because raising the amplifier bias would have moved the overshoot at ff_cold (16.7 % on the -20 % step) toward its 25 % limit. The mismatch runs at ss_hot then showed the margin was too thin, and the retune below raised the bias with a larger Clead to hold the overshoot. The plane since added about 135 fF to vf (The plane adds about 135 fF to vf).
 
 The model bench read the feedback transistor's noise eight decades low
 -----------------------------------------------------------------------
@@ -75,7 +75,7 @@ The first noise fixture fed pd its operating current from vdd instead of drawing
 vo is not one element near 10 kHz
 ---------------------------------
 
-The first fit of each admittance as g + j omega C used the plain least squares, and the vo node missed by 12 %. The follower gives vo a small negative input conductance at high frequency (its source sees 0.5 pF), which dragged the fitted g of 87 pS toward zero, although it is three orders below omega C there. The fit now weights each frequency by 1/|y|^2, so the conductance is taken where it shows, and every element is still held to 5 % over 10 Hz to 10 kHz.
+The first fit of each admittance as g + j omega C used the plain least squares, and the vo node missed by 12 %. The follower gives vo a small negative input conductance at high frequency (its source sees 0.5 pF), which dragged the fitted g of 87 pS toward zero, although it is three orders below omega C there. The fit now weights each frequency by ``1/|y|^2``, so the conductance is taken where it shows, and every element is still held to 5 % over 10 Hz to 10 kHz.
 
 The slope of an exponential from a quadratic
 --------------------------------------------
@@ -128,7 +128,7 @@ The bandwidth at 100 pA had 5.5 % margin on the extracted core (528 Hz at ss_hot
      - pfet 0.42/10
      - slow turn-off of the adapt switch
 
-Every device of the amplifier's current path scales with the bias, so each runs at the current density it had at 4 nA. The follower sinks and the cascode follower's sink still mirror the unchanged 5 nA reference. On the extracted core the result is 825 Hz worst at 100 pA (ss_cold), 803 to 1040 Hz over the mismatch runs at tt, ss_hot and ss_cold, 16.5 % worst overshoot (ff_cold, -20 % step, mismatch) and 0.78 % contrast noise at ff_hot (``signoff run signoff/golar.toml``). Every goal is met.
+Every device of the amplifier's current path scales with the bias, so each runs at the current density it had at 4 nA. The follower sinks and the cascode follower's sink still mirror the unchanged 5 nA reference. In the last full sign-off run the result is 805 Hz worst at 100 pA (tt, with ss_cold within 1 Hz), 768 to 1023 Hz over the mismatch runs at tt, ss_hot and ss_cold, 16.2 % worst overshoot (ff_cold, -20 % step, also over mismatch) and 0.76 % contrast noise at ff_hot. Every goal of the receptor is met.
 
 Attempt 1: 10 nA and two full Clead units
 -----------------------------------------
@@ -262,7 +262,7 @@ Over 30 mismatch samples the bandwidth at 100 pA is 1164 to 1257 Hz at ss_hot (s
 The input device's drain fell to 70 mV
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With only the bias, the input and the loads scaled, mid (the node between the input device and the cascode) came down from about 100 mV to 66 to 76 mV at the cold corners and tt. The cascode then ran at 2.5 times its old current density and its source fell by about UT ln 2.5 / kappa. Less than three UT of drain voltage leaves the input device near the edge of saturation, where its gm falls and its output conductance rises. The cascode went from 1/1 to 2.5/1, which put mid back at 89 to 122 mV.
+With only the bias, the input and the loads scaled, mid (the node between the input device and the cascode) came down from about 100 mV to 66 to 76 mV at the cold corners and tt. The cascode then ran at 2.5 times its old current density and its source fell by about UT ln 2.5 / kappa. Less than three UT of drain voltage leaves the input device near the edge of saturation, where its gm falls and its output conductance rises. In this attempt the cascode went from 1/1 to 2.5/1, which put mid back at 89 to 122 mV. At the 8 nA of attempt 2 the same current density gives the 2/1 that the core now has.
 
 The model bench failed on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -272,7 +272,7 @@ On the schematic the model bench stopped with ``Y(pd, vo) is not g + j omega C o
 The amplifier's noise grows faster than its bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The schematic's model gave 0.88 % contrast noise at ff_hot, where the scaled extracted parameters had predicted 0.79 %. Part of the difference is the missing wiring (the schematic's vo load is 11 % lighter), and part is the amplifier's noise current at vo, 1.3 times the linear scaling. The .noise contributions at vo with all three loop nodes held show why. The 5 nA mirror reference gives 43 % of the amplifier's noise power, XMamp and the input device 22 % each, and the pfet pair 13 %. The reference's noise reaches Ib through the 2:1 mirror, so its share grows as r squared. The noise bench reads 0.873 % at ff_hot, under the 0.9 % goal. If the drawn core does not take that back with its wiring capacitance, a capacitor on the mirror's gate line to filter the reference is the next step.
+The schematic's model gave 0.88 % contrast noise at ff_hot, where the scaled extracted parameters had predicted 0.79 %. Part of the difference is the missing wiring (the schematic's vo load is 11 % lighter), and part is the amplifier's noise current at vo, 1.3 times the linear scaling. The .noise contributions at vo with all three loop nodes held show why. The 5 nA mirror reference gives 43 % of the amplifier's noise power, XMamp and the input device 22 % each, and the pfet pair 13 %. The reference's noise reaches Ib through the 2:1 mirror, so its share grows as r squared. The noise bench read 0.873 % at ff_hot, under the 0.9 % goal. A capacitor on the mirror's gate line to filter the reference was kept in hand in case the drawn core did not take that back with its wiring capacitance. It did not come to that, since the drawn core of the final sizes reads 0.76 % at ff_hot in the last full sign-off run.
 
 Start-up lands out below its window at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -319,17 +319,17 @@ The two smaller units sit in the two slots beside C2, so Clead stays point-symme
 The start-up row read the hot corners as a unit error
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At ss_hot and ff_hot the start-up bench now prints about 1.2 ms and 1.0 ms. signoff took a value that far below the 50 ms limit for a figure printed in the wrong unit and did not judge it. The figures are in milliseconds, so the start-up bench lists ``ready_ms`` under ``as_printed``.
+At ss_hot and ff_hot the start-up bench then printed about 1.2 ms and 1.0 ms on the schematic, and the last full sign-off run prints 0.62 to 0.65 ms and 0.49 to 0.53 ms on the extracted core. signoff took a value that far below the 50 ms limit for a figure printed in the wrong unit and did not judge it. The figures are in milliseconds, so the start-up bench lists ``ready_ms`` under ``as_printed``.
 
 A half-width bias slip stays above 500 Hz
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the larger bias the loop has so much bandwidth that the planted fault of the first build, the bias device at half its width, left the model at 513 Hz or more on the extracted core, and signoff's fault check found no row that failed. The planted fault is now amplifier_bias_quarter, the bias device drawn 2 um wide instead of 8 um (the load pair's width), which gives the model 232 to 407 Hz at the five corners.
+With the larger bias the loop has so much bandwidth that the planted fault of the first build, the bias device at half its width, left the model at 513 Hz or more on the extracted core, and signoff's fault check found no row that failed. The planted fault is now amplifier_bias_quarter, the bias device drawn 2 um wide instead of 8 um (the load pair's width), which gives the model 220 to 388 Hz at the five corners (the fault run of the last full sign-off run).
 
 The adapt switch left 5 mV at ff_hot
 ------------------------------------
 
-On the extracted core the adapt row read 4.92 mV at ff_hot and 20 nA against its 5 mV limit, where the schematic gave 0.6 mV. After the switch opens, vo falls 5.7 mV below vf over about 0.3 ms, the time of the loop's amplifier-limited pole at 20 nA, so about 1.1 fC has landed on vf. Wiring does not carry it: taking out each extracted coupling to adapt_b, and swapping the switch's drain and source, changed it by less than 0.5 mV. The speed of the turn-off does. The inverter's 1 um pull-up drives adapt_b up in well under a nanosecond, which opens the switch before vo and vf have shared its channel charge. A 10 um pull-up cut the residue to 1.1 mV in the same run. XMadapt_p is now 0.42/10 in both views, and the adapt row reads 2.35 mV worst (tt, 20 pA) at the five corners and 2.44 mV at the ten crossings (``make crossings``).
+On the extracted core the adapt row read 4.92 mV at ff_hot and 20 nA against its 5 mV limit, where the schematic gave 0.6 mV. After the switch opens, vo falls 5.7 mV below vf over about 0.3 ms, the time of the loop's amplifier-limited pole at 20 nA, so about 1.1 fC has landed on vf. Wiring does not carry it: taking out each extracted coupling to adapt_b, and swapping the switch's drain and source, changed it by less than 0.5 mV. The speed of the turn-off does. The inverter's 1 um pull-up drives adapt_b up in well under a nanosecond, which opens the switch before vo and vf have shared its channel charge. A 10 um pull-up cut the residue to 1.1 mV in the same run. XMadapt_p is now 0.42/10 in both views. The adapt row reads 2.41 mV worst (ff_hot, 20 pA) at the five corners in the last full sign-off run, and 2.44 mV worst (sf) at the ten crossings (``make crossings``, comparators and latches as schematics).
 
 Drawing the core under a light shield
 -------------------------------------
@@ -390,12 +390,12 @@ Magic's full rules flagged four more things, each fixed in the script:
 Half the amplifier bias moved the field onto the strap
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The buses over the mirror row start above its tallest device, and the field is placed so that its south vo line is level with the highest bus. With the planted fault that halves the amplifier's bias device, the mirror row lost 4 um and the field came down onto the south vss strap. The buses now start at least 6.6 um up.
+The buses over the mirror row start above its tallest device, and the field is placed so that its south vo line is level with the highest bus. With the planted fault of that time, which halved the amplifier's bias device, the mirror row lost 4 um and the field came down onto the south vss strap. The buses now start at least 6.6 um up.
 
 The change detector
 -------------------
 
-The detector is two comparators on out - ref and two latches (golar_comparators and golar_latches), joined to the core in golar_channel. Both blocks are schematics with estimated wire loads. The figures of the first four entries below come from runs of each block alone in scratch testbenches, which are not kept in the project, and the later ones from the channel's benches unless an entry says otherwise. The sizes and the operation of the blocks are described in the README, section Change detector.
+The detector is two comparators on out - ref and two latches (golar_comparators and golar_latches), joined to the core in golar_channel. Both blocks were schematics with estimated wire loads until they were drawn (Drawing the detector), and the detector figures of the entries before that section come from the schematics. The figures of the first four entries below come from runs of each block alone in scratch testbenches, which are not kept in the project, and the later ones from the channel's benches unless an entry says otherwise. Every bench of the channel now simulates both blocks as drawn and extracted. The sizes and the operation of the blocks are described in the README, section Change detector.
 
 The comparators tripped at 103 and 121 mV
 -----------------------------------------
@@ -405,12 +405,12 @@ We first sized the input ratios for kappa = 0.7, with 10 for ON and 16 for OFF, 
 The input pair starved its tail at ss_cold
 ------------------------------------------
 
-The first input units were 3/2. At ss_cold, with ref at 0.83 to 0.9 V, the pair's source sat at 1.60 V on a 1.62 V supply, which left the tail pfet 20 mV and out of saturation. The trip point fell by 9 % and the delay rose to 74 to 102 us. Units of 12/0.5 have the same 6 um2 of gate for matching and need less source-gate drop, so they leave 70 mV for the tail. The pair's n-well is also tied to its tail, which removes the body effect and keeps the slope factor from moving with common mode.
+The first input units were 3/2. At ss_cold, with ref at 0.83 to 0.9 V, the pair's source sat at 1.60 V on a 1.62 V supply, which left the tail pfet 20 mV and out of saturation. The trip point fell by 9 % and the delay rose to 74 to 102 us. Units of 12/0.5 have the same 6 um2 of gate for matching and need less source-gate drop, so they left 70 mV for the tail. The units are now 21.6/0.9 for matching (Comparator area for the threshold spread), at the same W/L. The pair's n-well is also tied to its tail, which removes the body effect and keeps the slope factor from moving with common mode.
 
 Long input units held the trip constant in mV
 ---------------------------------------------
 
-The receptor's gain per e-fold of light is proportional to VT, so the comparator's trip must track VT as well for the threshold in contrast to stay put over temperature. With input units 2 um long the ON trip went from 3.30 VT at 0 C to 2.73 VT at 70 C, nearly constant in mV. The slope factor of the long device falls as it warms. The pair at L = 0.5 tracks VT within about ±3 % (3.12 to 2.94 VT for ON over the same range), and we kept it.
+The receptor's gain per e-fold of light is proportional to VT, so the comparator's trip must track VT as well for the threshold in contrast to stay put over temperature. With input units 2 um long the ON trip went from 3.30 VT at 0 C to 2.73 VT at 70 C, nearly constant in mV. The slope factor of the long device falls as it warms. The pair at L = 0.5 tracks VT within about ±3 % (3.12 to 2.94 VT for ON over the same range), and we kept a short pair. The resize for matching went to L = 0.9 (Comparator area for the threshold spread), and the threshold rows of the last full sign-off run still read ON at 19.0 to 23.5 % and OFF at 18.9 to 23.3 % over the five corners.
 
 The latch pfets leaked at L = 0.15
 ----------------------------------
@@ -501,7 +501,7 @@ These are scratch runs of the memory bench on the extracted core before the slow
 The floating-well element stalled start-up
 ------------------------------------------
 
-Without a junction into a driven well, vf overshoots during the supply ramp and only a channel brings it back, which takes seconds when cold. On the schematic at 20 pA, out was still at 11 mV 60 ms after the ramp at tt and at 48 mV at ss_cold. The core now holds the adapt switch closed for a few ms after power-up. adapt_b is a NOR of adapt and a node start, which rises with vdd through a 10/10 pfet used as an accumulation capacitor (gate on vdd, its source, drain and well on start, about 0.85 pF) and is pulled down by a 0.2 nA sink from the bias mirror. The switch opens 2.4 to 3.1 ms after the ramp, and the startup_release row holds it between 1 and 20 ms.
+Without a junction into a driven well, vf overshoots during the supply ramp and only a channel brings it back, which takes seconds when cold. On the schematic at 20 pA, out was still at 11 mV 60 ms after the ramp at tt and at 48 mV at ss_cold. The core now holds the adapt switch closed for a few ms after power-up. adapt_b is a NOR of adapt and a node start, which rises with vdd through a 10/10 pfet used as an accumulation capacitor (gate on vdd, its source, drain and well on start, about 0.85 pF) and is pulled down by a 0.2 nA sink from the bias mirror. The switch opens 2.45 to 3.15 ms after the ramp in the last full sign-off run, and the startup_release row holds it between 1 and 20 ms.
 
 The first power-up capacitor had its gate on start and its well on vdd. In depletion it held start at only 1.04 V and let go within 0.5 ms, before the loop had settled. The accumulation connection keeps the full capacitance while start is high.
 
@@ -541,7 +541,7 @@ With the slow leg at 0.84/8, the slow threshold at 1 nA read 33.8 % for on and 3
 2. 1.26/8, half as much current again: the loop at 9.7 to 20 Hz (ss_hot to ff_cold) and the threshold at 30.7 % and 31.4 % at ss_hot and 29.6 % and 31.7 % at ff_hot on the schematic. It let a 30 % flicker raise an output at ff_cold in three of the four flicker_slow runs, because a 20 Hz loop passes a fifth of the 100 Hz ripple, so the flicker row failed.
 3. 1.05/8: on the extracted core 27.9 % for on and 30.3 % for off at ss_hot, with the slow bandwidth at 13.6 Hz and a 30 % flicker raising nothing at ff_cold. On that redrawn core, though, the full run failed the events row at ss_cold and events_slow at ff_cold (below, A latch settled the wrong way inside one step).
 
-The leg is back at 0.84/8, the build of the first full run that passed every row. Both slow-threshold goals stay open: the ON goal would be met by attempt 3 once the latch artefact is out of the benches, and the OFF goal waits on an element with a lower high-pass when hot.
+The leg is back at 0.84/8, the build of the first full run that passed every row. With the comparators and latches drawn, the last full sign-off run reads 29.0 % for on and 32.2 % for off at ss_hot, and 27.8 % and 31.7 % at ff_hot. Both slow-threshold goals stay open: the ON goal would be met by attempt 3 once the latch artefact is out of the benches, and the OFF goal waits on an element with a lower high-pass when hot.
 
 A release that stores the mean
 ------------------------------
@@ -562,7 +562,7 @@ The first flicker benches looped over ``peak`` and ``trough`` and tested ``if $p
 The Clead fault no longer failed the function row
 -------------------------------------------------
 
-With Clead's bottom plate on vss, the first core's loop oscillated at 20 pA after the decade step, and the function row read 23 V/dec. With the floating-well pair of 0.42/4 the element conducts too little after the step to raise the loop gain that far, and the faulted core read 0.758 V/dec at 20 pA at tt (0.800 without the fault), inside the row. Its small-signal effect is unchanged: the model's overshoot at 20 pA reads 49 % at tt and 51 % at ff_cold with the fault, against 25 % allowed and 5.9 % and 7.1 % without it. The fault is now held to that row.
+With Clead's bottom plate on vss, the first core's loop oscillated at 20 pA after the decade step, and the function row read 23 V/dec. With the floating-well pair of 0.42/4 the element conducts too little after the step to raise the loop gain that far, and the faulted core read 0.758 V/dec at 20 pA at tt (0.800 without the fault), inside the row. Its small-signal effect is unchanged: in the last full sign-off run the model's overshoot at 20 pA reads 48.6 % at tt and 50.0 % at ff_cold with the fault, against 25 % allowed and 6.3 % and 7.5 % without it. The fault is now held to that row.
 
 The rearm bench set off on a rise at ff_cold
 --------------------------------------------
@@ -584,7 +584,7 @@ The model read the gain low
 
 After the retune the model read the gain about 4 % low at every level and the bandwidth 2.0 to 3.5 % high at 100 pA. A closed-loop .ac of the extracted core at tt and 100 pA with vf and vo probed showed vf within 0.02 % of the model and vo/vf at 15.42 against the model's A' of 14.76. The nine open-loop admittances are not reciprocal: vo couples into vf through 220 fF, while vf couples into vo through 229 fF, the difference being the element pair's and the adapt switch's transcapacitance, and the amplifier's vo row sees pd through 37.6 fF where pd sees vo through 0.85 fF. The model took C2 from the vo row and used it in both, so A' came out 4 % low. The retune had doubled gm and lengthened the element, which made both terms larger than before.
 
-The model now takes each coupling as the node it enters sees it and carries the reverse directions as transcapacitances (cm_fb, cm_amp, cm_el) and one transconductance (gm_el). Built from all nine fitted admittances, the model meets the core's closed-loop .ac within 0.001 % on the gain at 20 Hz and 0.06 % on the bandwidth at tt and 100 pA. The model bench reads bw_error_pct of +0.05 % at tt and +0.07 % at ss_cold (`signoff sim signoff/golar.toml model`, extracted core).
+The model now takes each coupling as the node it enters sees it and carries the reverse directions as transcapacitances (cm_fb, cm_amp, cm_el) and one transconductance (gm_el). Built from all nine fitted admittances, the model meets the core's closed-loop .ac within 0.001 % on the gain at 20 Hz and 0.06 % on the bandwidth at tt and 100 pA. In the last full sign-off run the model bench reads bw_error_pct of +0.05 % at tt and +0.07 % at ss_cold, and +0.24 % at worst (ss_hot), on the extracted core. ``make model-sweep`` on the same core agrees with the extracted transistors from 20 pA to 20 nA at every corner within 0.2 % on the gain, 0.3 % on the bandwidth, 0.3 points on the overshoot and 0.5 % on the contrast noise.
 
 The function gain at 20 pA reads low
 ------------------------------------
@@ -607,7 +607,7 @@ In the first drawing on_qb's track lay next to adapt, and extraction gave it 6.0
 Comparator area for the threshold spread
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A first resize of the comparators to 2.25 times the area (an 18/0.75 pair and 3/6 mirror units) gave a sigma of 0.69 % for on at 1 nA on the schematic, too close to the 0.75 % goal for an estimate from 30 samples, and that run still stopped its search at 0.5 %. The followers and the search step leave a floor of about 0.4 %, so the comparator's own share was still about 0.5 %. The input units went to 21.6/0.9, 3.2 times the first 12/0.5, and the mirror units to 3.5/7, three times the first 2/4, all at the same W/L so the trip points stayed where they were. The gain stage kept its 2/2, because its offset reaches the input divided by the first stage's gain. With the drawn comparators extracted, the threshold sigma at tt reads 0.58 % (on) and 0.35 % (off) at 1 nA and 0.54 % and 0.33 % at 20 nA (threshold bench, 30 samples, core and comparators extracted, latches as schematic).
+A first resize of the comparators to 2.25 times the area (an 18/0.75 pair and 3/6 mirror units) gave a sigma of 0.69 % for on at 1 nA on the schematic, too close to the 0.75 % goal for an estimate from 30 samples, and that run still stopped its search at 0.5 %. The followers and the search step leave a floor of about 0.4 %, so the comparator's own share was still about 0.5 %. The input units went to 21.6/0.9, 3.2 times the first 12/0.5, and the mirror units to 3.5/7, three times the first 2/4, all at the same W/L so the trip points stayed where they were. The gain stage kept its 2/2, because its offset reaches the input divided by the first stage's gain. With the comparators drawn and extracted, the last full sign-off run reads a threshold sigma at tt of 0.58 % (on) and 0.35 % (off) at 1 nA and 0.54 % and 0.33 % at 20 nA (threshold bench, 30 samples, core, comparators and latches extracted), under the 0.75 % goal on all four rows.
 
 Gate length off the drawing grid
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -23,6 +23,7 @@ def draw(folder, patch=None):
     script = folder / "layout" / "golar_core.tcl"
     script.parent.mkdir(parents=True)
     shutil.copy(SCRIPT, script)
+    shutil.copy(SCRIPT.parent / "primitives.tcl", script.parent)
     if patch:
         result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder,
                                 capture_output=True, text=True)

@@ -4,7 +4,7 @@ GOLAR is one channel of a light-change detector for SKY130, built from 1.8 V dev
 
 The receptor is the adaptive circuit of Delbruck's thesis (Investigations of Analog VLSI Visual Transduction and Motion Processing, chapter 2): a feedback transistor from the photodiode node, a cascoded inverting amplifier, and a MIM capacitive divider with the expansive element across its upper capacitor, which sets the gain. The detector needs no memory of its own. It compares the output with a copy of the receptor's adapted level, so the receptor's adaptation is what it remembers, and two comparators and two latches turn the difference into events.
 
-The channel is hand-written SPICE for ngspice. The receptor core, the comparators and the latches are each drawn in Magic from the kit's device generators, with a LEF abstract of each. Every channel bench simulates all three as extracted at five corners, and three benches take one block alone: the adapt bench and the core's own gain bench take the core, and each detector block has a bench of its own. A slow mode, selected by the input slow, lowers the receptor's bandwidth to about 10 Hz so that the channel tolerates the flicker of mains lighting. A Python model of the receptor loop takes its parameters from open-loop runs of the same extracted core and agrees with it within 0.3 % on bandwidth and 0.2 % on gain from 20 pA to 20 nA. The datasheet is [doc/datasheet.md](doc/datasheet.md).
+The channel is hand-written SPICE for ngspice. The receptor core, the comparators and the latches are each drawn in Magic from the kit's device generators, with a LEF abstract of each. Every channel bench simulates all three as extracted at five corners. The adapt bench, the model bench and the core's own gain bench take the core alone, and the comparators and the latches each have a bench of their own. A slow mode, selected by the input slow, lowers the receptor's bandwidth to about 10 Hz so that the channel tolerates the flicker of mains lighting. A Python model of the receptor loop takes its parameters from open-loop runs of the same extracted core and agrees with it within 0.3 % on bandwidth and 0.2 % on gain from 20 pA to 20 nA. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -38,7 +38,7 @@ The channel is hand-written SPICE for ngspice. The receptor core, the comparator
 
 The loop is cut at the core's boundary. pd carries the feedback source and Clead, and pd_amp is the amplifier gate alone. Every bench joins the two at the photodiode, except the stability bench, which puts Tian's probe between them.
 
-Every receptor bench instantiates golar_channel with adapt held low and 1 pF on on and off, so each receptor row is judged with the detector attached and the supply row counts the whole channel. Three benches keep the core alone: the adapt bench, the model bench and the drawn core's own gain bench (benches/gain_core.sp, run by signoff/golar_core.toml).
+Every receptor bench instantiates golar_channel with adapt held low and 1 pF on on and off, so each receptor row is judged with the detector attached and the supply row counts the whole channel. Three benches keep the core alone: the adapt bench, the model bench and the drawn core's own gain bench (benches/gain_core.sp, run by signoff/golar_core.toml). The comparators' trip bench and the latches' sequence bench take their own block alone, in signoff/golar_comparators.toml and signoff/golar_latches.toml.
 
 ## Change detector
 
@@ -52,7 +52,7 @@ Each comparator sets a latch, and the first event wins. For on, the set gate is 
 
 on and off are active high, swing rail to rail and stay high until adapt is raised. A microcontroller uses them as follows:
 
-1. After power-up, wait until the receptor has started (30 ms in the benches) and raise adapt once for 5 ms. The core holds its own adapt switch closed for the first 2.4 to 3.1 ms after the supply ramp, so the receptor is adapted by then, but the latches can come up in either state and this pulse clears them.
+1. After power-up, wait until the receptor has started (30 ms in the benches) and raise adapt once for 5 ms. The core holds its own adapt switch closed for the first 2.45 to 3.15 ms after the supply ramp, so the receptor is adapted by then, but the latches can come up in either state and this pulse clears them.
 2. Sleep with a wake on the rising edge of on or off.
 3. After waking, read on and off. on means the light rose and off means it fell. The other output stays low, because the first event blanks it.
 4. Raise adapt again. This clears both latches, holds them clear while adapt is high, and re-arms the channel at the present light.
@@ -93,7 +93,7 @@ slow selects between two modes. Change it only while adapt is high.
 | Step that fires, every corner | 10 to 35 % (threshold rows) | 10 to 35 % (threshold_slow rows) |
 | Time to an event after a ±40 % step | well under 3 ms (latency row) | within 60 ms (events_slow row) |
 
-Use the default mode under daylight or steady light, where its sub-ms latency is worth having. Under mains lighting the light flickers at twice the mains frequency. About 10 % of flicker is usual under incandescent lamps, 30 % under fluorescent lamps on magnetic ballasts, and up to 100 % under cheap LED lamps. adapt stores the light of the instant it falls, so in the default mode a flicker near 10 % can raise an output when adapt falls at a trough or a peak. In slow mode the receptor itself averages the light, and out and ref both come from the slowed loop. `make characterise` records each mode's largest flicker that raises nothing, the slowest ramp that still fires and the shortest adapt pulse that re-arms, at every corner, into doc/characterisation.md. It has not been run on the present core yet. A development run at tt on the schematic (`python3 -m characterise.run --schematic --corners tt`), before the core was drawn again, gave 8.9 % of flicker in the default mode and 35.9 % in slow mode as the largest that raises nothing (the worst of the two release phases and light levels), ±40 % ramps of 3 s still firing in both modes (the search's bound), and 99 us and 3.3 ms as the shortest adapt pulse that re-arms in the default and slow mode.
+Use the default mode under daylight or steady light, where its sub-ms latency is worth having. Under mains lighting the light flickers at twice the mains frequency. About 10 % of flicker is usual under incandescent lamps, 30 % under fluorescent lamps on magnetic ballasts, and up to 100 % under cheap LED lamps. adapt stores the light of the instant it falls, so in the default mode a flicker near 10 % can raise an output when adapt falls at a trough or a peak. In slow mode the receptor itself averages the light, and out and ref both come from the slowed loop. `make characterise` records each mode's largest flicker that raises nothing, the slowest ramp that still fires and the shortest adapt pulse that re-arms, at every corner, into doc/characterisation.md. On the drawn channel (all three blocks extracted) the largest flicker that raises nothing is 8.6 % in the default mode (tt, ss_hot and ff_hot) and 40.2 % in slow mode (ff_cold, 63 to 95 % at the other corners), the worst of the two release phases and light levels. A ±40 % ramp fires up to 3 s long at tt and when cold, and up to 191 ms (default) and 140 ms (slow) long at ff_hot, where the element forgets fastest. The shortest adapt pulse that re-arms is 81 to 105 us in the default mode and 3.9 to 6.5 ms in slow mode, so the 5 ms and 40 ms of the benches leave margin in both.
 
 In slow mode every mirror of the core runs at a tenth of its current and the amplifier at tens of pA, so the loop settles in tens of ms. adapt must then stay high for 40 ms, both for a re-arm and after slow rises, and 10 ms after slow falls.
 
@@ -172,62 +172,62 @@ The table below is generated by `make results` (datasheet/rows.py) from the spec
 <!-- results: generated by make results (datasheet/rows.py) from signoff run; do not edit -->
 | Row | Limit | Worst | Where | Margin | Range | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Whole channel adapts and responds from 20 pA to 20 nA, per decade of diode current, typical | 0.5 to 1.5 V/dec | 0.800 V/dec | tt | 0.300 V/dec | 0.800 to 1.05 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Whole channel adapts and responds from 20 pA to 20 nA, per decade of diode current | 0.5 to 1.5 V/dec | 0.725 V/dec | ss_cold | 0.225 V/dec | 0.725 to 1.15 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Transient gain at 1 nA per decade of light, extracted layout | 0.5 to 1.5 V/dec | 1.06 V/dec | tt | 0.444 V/dec | 0.954 to 1.06 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Transient gain at 1 nA per decade of light, mismatch | 0.5 to 1.5 V/dec | 1.06 V/dec | tt sample 7 | 0.443 V/dec | 1.05 to 1.06 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Small-signal -3 dB bandwidth at 100 pA, extracted layout | 500 Hz or more | 805 Hz | tt | 305 Hz | 805 to 1166 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Overshoot on a +20 % step at 100 pA | 25 % or less | 15.0 % | ff_cold | 9.96 points | 6.21 to 15.0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Overshoot on a +20 % step at 20 nA | 25 % or less | 0.161 % | ff_hot | 24.8 points | 0 to 0.161 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| RMS contrast noise, 1 Hz to 10 kHz, at 100 pA | 1 % or less | 0.755 % | ff_hot | 0.245 points | 0.363 to 0.755 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Adapted output distance from either rail, 20 pA to 20 nA | 200 mV or more | 287 mV | ff_hot | 86.6 mV | 287 to 1535 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Supply current with the bench bias, typical | 1000 nA or less | 60.2 nA | tt | 940 nA | 60.2 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Receptor loop phase margin at 20 pA, 100 pA, 1 nA and 20 nA | 15 deg or more | 54.2 deg | ff_cold | 39.2 deg | 54.2 to 89.8 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Time from a supply ramp until the channel is in its operating window, at 20 pA and 20 nA | 50 ms or less | 0.788 ms | ss_cold | 49.2 ms | 0.481 to 0.788 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Model bandwidth at 100 pA against the extracted transistors | -20 to 20 % | 3.48 % | ff_hot | 16.5 points | 1.97 to 3.48 | model against extracted layout | met |
-| Overshoot on a -20 % step at 100 pA | 25 % or less | 16.2 % | ff_cold | 8.76 points | 7.48 to 16.2 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Overshoot on a -20 % step at 20 nA | 25 % or less | 0.000348 % | ff_cold | 25.0 points | 0 to 0.000348 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Small-signal -3 dB bandwidth at 100 pA, mismatch | 500 Hz or more | 770 Hz | tt sample 21 | 270 Hz | 770 to 852 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Small-signal -3 dB bandwidth at 100 pA, mismatch at ss_hot | 500 Hz or more | 902 Hz | ss_hot sample 23 | 402 Hz | 902 to 1024 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Small-signal -3 dB bandwidth at 100 pA, mismatch at ss_cold | 500 Hz or more | 768 Hz | ss_cold sample 21 | 268 Hz | 768 to 856 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Overshoot on a -20 % step at 100 pA, mismatch at ff_cold | 25 % or less | 16.3 % | ff_cold sample 22 | 8.69 points | 16.0 to 16.3 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Overshoot on a +20 % step at 100 pA, mismatch | 25 % or less | 13.4 % | tt sample 10 | 11.6 points | 12.9 to 13.4 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Overshoot on a -20 % step at 100 pA, mismatch | 25 % or less | 14.3 % | tt sample 22 | 10.7 points | 14.0 to 14.3 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Model bandwidth at 100 pA | 500 Hz or more | 823 Hz | ss_cold | 323 Hz | 823 to 1218 | model, from the extracted layout | met |
-| Model overshoot on a +20 % step at 20 pA | 25 % or less | 12.6 % | ff_hot | 12.4 points | 4.62 to 12.6 | model, from the extracted layout | met |
-| Model overshoot on a -20 % step at 20 pA | 25 % or less | 12.9 % | ff_hot | 12.1 points | 2.08 to 12.9 | model, from the extracted layout | met |
+| Whole channel adapts and responds from 20 pA to 20 nA, per decade of diode current, typical | 0.5 to 1.5 V/dec | 0.800 V/dec | tt | 0.300 V/dec | 0.800 to 1.05 | extracted layout | met |
+| Whole channel adapts and responds from 20 pA to 20 nA, per decade of diode current | 0.5 to 1.5 V/dec | 0.725 V/dec | ss_cold | 0.225 V/dec | 0.725 to 1.15 | extracted layout | met |
+| Transient gain at 1 nA per decade of light, extracted layout | 0.5 to 1.5 V/dec | 1.06 V/dec | tt | 0.444 V/dec | 0.954 to 1.06 | extracted layout | met |
+| Transient gain at 1 nA per decade of light, mismatch | 0.5 to 1.5 V/dec | 1.06 V/dec | tt sample 7 | 0.443 V/dec | 1.05 to 1.06 | extracted layout | met |
+| Small-signal -3 dB bandwidth at 100 pA, extracted layout | 500 Hz or more | 805 Hz | tt | 305 Hz | 805 to 1166 | extracted layout | met |
+| Overshoot on a +20 % step at 100 pA | 25 % or less | 15.0 % | ff_cold | 9.95 points | 6.21 to 15.0 | extracted layout | met |
+| Overshoot on a +20 % step at 20 nA | 25 % or less | 0.161 % | ff_hot | 24.8 points | 0 to 0.161 | extracted layout | met |
+| RMS contrast noise, 1 Hz to 10 kHz, at 100 pA | 1 % or less | 0.755 % | ff_hot | 0.245 points | 0.363 to 0.755 | extracted layout | met |
+| Adapted output distance from either rail, 20 pA to 20 nA | 200 mV or more | 287 mV | ff_hot | 86.6 mV | 287 to 1535 | extracted layout | met |
+| Supply current with the bench bias, typical | 1000 nA or less | 60.2 nA | tt | 940 nA | 60.2 | extracted layout | met |
+| Receptor loop phase margin at 20 pA, 100 pA, 1 nA and 20 nA | 15 deg or more | 54.2 deg | ff_cold | 39.2 deg | 54.2 to 89.8 | extracted layout | met |
+| Time from a supply ramp until the channel is in its operating window, at 20 pA and 20 nA | 50 ms or less | 0.790 ms | ss_cold | 49.2 ms | 0.488 to 0.790 | extracted layout | met |
+| Model bandwidth at 100 pA against the extracted transistors | -20 to 20 % | 0.242 % | ss_hot | 19.8 points | 0.0500 to 0.242 | model against extracted layout | met |
+| Overshoot on a -20 % step at 100 pA | 25 % or less | 16.2 % | ff_cold | 8.84 points | 7.47 to 16.2 | extracted layout | met |
+| Overshoot on a -20 % step at 20 nA | 25 % or less | 0 % | tt | 25.0 points | 0 | extracted layout | met |
+| Small-signal -3 dB bandwidth at 100 pA, mismatch | 500 Hz or more | 770 Hz | tt sample 21 | 270 Hz | 770 to 852 | extracted layout | met |
+| Small-signal -3 dB bandwidth at 100 pA, mismatch at ss_hot | 500 Hz or more | 902 Hz | ss_hot sample 23 | 402 Hz | 902 to 1023 | extracted layout | met |
+| Small-signal -3 dB bandwidth at 100 pA, mismatch at ss_cold | 500 Hz or more | 768 Hz | ss_cold sample 21 | 268 Hz | 768 to 856 | extracted layout | met |
+| Overshoot on a -20 % step at 100 pA, mismatch at ff_cold | 25 % or less | 16.2 % | ff_cold sample 22 | 8.77 points | 15.9 to 16.2 | extracted layout | met |
+| Overshoot on a +20 % step at 100 pA, mismatch | 25 % or less | 13.4 % | tt sample 10 | 11.6 points | 12.9 to 13.4 | extracted layout | met |
+| Overshoot on a -20 % step at 100 pA, mismatch | 25 % or less | 14.2 % | tt sample 6 | 10.8 points | 14.0 to 14.2 | extracted layout | met |
+| Model bandwidth at 100 pA | 500 Hz or more | 807 Hz | tt | 307 Hz | 807 to 1179 | model, from the extracted layout | met |
+| Model overshoot on a +20 % step at 20 pA | 25 % or less | 12.2 % | ff_hot | 12.8 points | 4.93 to 12.2 | model, from the extracted layout | met |
+| Model overshoot on a -20 % step at 20 pA | 25 % or less | 12.6 % | ff_hot | 12.4 points | 2.36 to 12.6 | model, from the extracted layout | met |
 | out - ref 1 ms after a 5 ms adapt pulse, from power-up, at 20 pA and 20 nA | 5 mV or less | 2.41 mV | ff_hot | 2.59 mV | 0.546 to 2.41 | extracted layout | met |
-| Power-up pulse: adapt_b rises after a 100 us supply ramp, at 20 pA and 20 nA | 1 to 20 ms | 2.45 ms | ff_cold | 1.45 ms | 2.45 to 3.15 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| -40 % light step at 1 nA, share of the transient left after 50 ms | 70 % or more | 77.2 % | ff_hot | 7.22 points | 77.2 to 99.9 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic (stretch) |
-| +40 % light step at 1 nA, share of the transient left after 50 ms | 70 % or more | 83.0 % | ff_hot | 13.0 points | 83.0 to 99.9 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic (stretch) |
-| +-40 % pulses raise the right output until adapt, +-5 % raise nothing, at 1 nA and 20 nA, typical | 0 or less | 0 | tt | 0 | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| +-40 % pulses raise the right output until adapt, +-5 % raise nothing, at 1 nA and 20 nA | 0 or less | 0 | tt | 0 | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Smallest light step that raises on, at 1 nA and 20 nA | 10 to 35 % | 19.1 % | ff_hot | 9.06 points | 19.1 to 23.6 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Smallest light step down that raises off, in magnitude, at 1 nA and 20 nA | 10 to 35 % | 19.1 % | tt | 9.06 points | 19.1 to 23.3 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Smallest light step that raises on, at 1 nA and 20 nA, mismatch | 10 to 35 % | 16.6 % | tt sample 18 | 6.60 points | 16.6 to 21.5 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Smallest light step down that raises off, in magnitude, at 1 nA and 20 nA, mismatch | 10 to 35 % | 18.0 % | tt sample 20 | 8.01 points | 18.0 to 21.5 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Threshold of on at 1 nA, sigma over mismatch at typical | 1.5 % or less | 0.868 % | tt, sigma of 30 samples | 0.632 points | 0.868 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Threshold of on at 20 nA, sigma over mismatch at typical | 1.5 % or less | 0.848 % | tt, sigma of 30 samples | 0.652 points | 0.848 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Threshold of off at 1 nA, sigma over mismatch at typical | 1.5 % or less | 0.615 % | tt, sigma of 30 samples | 0.885 points | 0.615 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Threshold of off at 20 nA, sigma over mismatch at typical | 1.5 % or less | 0.551 % | tt, sigma of 30 samples | 0.949 points | 0.551 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| A +-40 % change of light over 5 ms at 1 nA raises the right output | 0 or less | 0 | tt | 0 | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Latency from a +100 % light step at 100 pA to on | 3 ms or less | 0.326 ms | ss_hot | 2.67 ms | 0.186 to 0.326 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| A +-50 mV supply step with 10 us edges, at 1 nA and 20 pA, raises neither output | 0 or less | 0 | tt | 0 | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| After a 100 us supply ramp and adapt held 5 ms from 30 ms, on and off low from 40 to 100 ms, at 20 pA and 20 nA | 0 or less | 0 | tt | 0 | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Adapt held 5 ms clears on after a +40 % step at 1 nA, and neither output rises in the 100 ms after | 0 or less | 0 | tt | 0 | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Small-signal -3 dB bandwidth in slow mode at 100 pA and 20 nA | 3 to 30 Hz | 4.86 Hz | ss_hot | 1.86 Hz | 4.86 to 11.3 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| In slow mode, +-40 % and decade steps raise the right output within 60 ms until adapt, +-5 % raise nothing, at 1 nA and 20 nA | 0 or less | 0 | tt | 0 | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Smallest light step that raises on in slow mode, at 1 nA and 20 nA | 10 to 35 % | 28.9 % | ss_hot | 6.09 points | 18.4 to 28.9 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Smallest light step down that raises off in slow mode, in magnitude, at 1 nA and 20 nA | 10 to 35 % | 31.7 % | ss_hot | 3.28 points | 18.4 to 31.7 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| slow raised and lowered while adapt is high at 1 nA, and neither output rises in the 100 ms after adapt falls | 0 or less | 0 | tt | 0 | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| 100 Hz flicker of 5 % raises neither output for 300 ms after adapt falls at a trough or a peak, at 100 pA and 20 nA | 0 or less | 0 | tt | 0 | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| 100 Hz flicker of 10 % raises neither output for 300 ms after adapt falls at a trough or a peak, at 100 pA and 20 nA | 0 or less | 1.00 | tt | -1.00 | 0 to 1.00 | extracted layout, with golar_comparators and golar_latches as schematic | missed on the schematic (stretch) |
-| Slow mode, 100 Hz flicker of 30 % raises neither output for 300 ms after adapt falls at a trough or a peak, at 100 pA and 20 nA | 0 or less | 0 | tt | 0 | 0 | extracted layout, with golar_comparators and golar_latches as schematic | met on the schematic |
-| Slow mode, 100 Hz flicker of 60 % raises neither output for 300 ms after adapt falls at a trough or a peak, at 100 pA and 20 nA | 0 or less | 1.00 | ff_cold | -1.00 | 0 to 1.00 | extracted layout, with golar_comparators and golar_latches as schematic | missed on the schematic (stretch) |
+| Power-up pulse: adapt_b rises after a 100 us supply ramp, at 20 pA and 20 nA | 1 to 20 ms | 2.45 ms | ff_cold | 1.45 ms | 2.45 to 3.15 | extracted layout | met |
+| -40 % light step at 1 nA, share of the transient left after 50 ms | 70 % or more | 77.2 % | ff_hot | 7.23 points | 77.2 to 99.9 | extracted layout | met (stretch) |
+| +40 % light step at 1 nA, share of the transient left after 50 ms | 70 % or more | 83.0 % | ff_hot | 13.0 points | 83.0 to 99.9 | extracted layout | met (stretch) |
+| +-40 % pulses raise the right output until adapt, +-5 % raise nothing, at 1 nA and 20 nA, typical | 0 or less | 0 | tt | 0 | 0 | extracted layout | met |
+| +-40 % pulses raise the right output until adapt, +-5 % raise nothing, at 1 nA and 20 nA | 0 or less | 0 | tt | 0 | 0 | extracted layout | met |
+| Smallest light step that raises on, at 1 nA and 20 nA | 10 to 35 % | 19.0 % | ff_hot | 8.98 points | 19.0 to 23.5 | extracted layout | met |
+| Smallest light step down that raises off, in magnitude, at 1 nA and 20 nA | 10 to 35 % | 18.9 % | ff_hot | 8.89 points | 18.9 to 23.3 | extracted layout | met |
+| Smallest light step that raises on, at 1 nA and 20 nA, mismatch | 10 to 35 % | 18.0 % | tt sample 7 | 8.01 points | 18.0 to 21.3 | extracted layout | met |
+| Smallest light step down that raises off, in magnitude, at 1 nA and 20 nA, mismatch | 10 to 35 % | 18.3 % | tt sample 6 | 8.27 points | 18.3 to 20.6 | extracted layout | met |
+| Threshold of on at 1 nA, sigma over mismatch at typical | 1.5 % or less | 0.579 % | tt, sigma of 30 samples | 0.921 points | 0.579 | extracted layout | met |
+| Threshold of on at 20 nA, sigma over mismatch at typical | 1.5 % or less | 0.543 % | tt, sigma of 30 samples | 0.957 points | 0.543 | extracted layout | met |
+| Threshold of off at 1 nA, sigma over mismatch at typical | 1.5 % or less | 0.349 % | tt, sigma of 30 samples | 1.15 points | 0.349 | extracted layout | met |
+| Threshold of off at 20 nA, sigma over mismatch at typical | 1.5 % or less | 0.333 % | tt, sigma of 30 samples | 1.17 points | 0.333 | extracted layout | met |
+| A +-40 % change of light over 5 ms at 1 nA raises the right output | 0 or less | 0 | tt | 0 | 0 | extracted layout | met |
+| Latency from a +100 % light step at 100 pA to on | 3 ms or less | 0.386 ms | ss_hot | 2.61 ms | 0.226 to 0.386 | extracted layout | met |
+| A +-50 mV supply step with 10 us edges, at 1 nA and 20 pA, raises neither output | 0 or less | 0 | tt | 0 | 0 | extracted layout | met |
+| After a 100 us supply ramp and adapt held 5 ms from 30 ms, on and off low from 40 to 100 ms, at 20 pA and 20 nA | 0 or less | 0 | tt | 0 | 0 | extracted layout | met |
+| Adapt held 5 ms clears on after a +40 % step at 1 nA, and neither output rises in the 100 ms after | 0 or less | 0 | tt | 0 | 0 | extracted layout | met |
+| Small-signal -3 dB bandwidth in slow mode at 100 pA and 20 nA | 3 to 30 Hz | 4.86 Hz | ss_hot | 1.86 Hz | 4.86 to 11.3 | extracted layout | met |
+| In slow mode, +-40 % and decade steps raise the right output within 60 ms until adapt, +-5 % raise nothing, at 1 nA and 20 nA | 0 or less | 0 | tt | 0 | 0 | extracted layout | met |
+| Smallest light step that raises on in slow mode, at 1 nA and 20 nA | 10 to 35 % | 29.0 % | ss_hot | 6.01 points | 18.1 to 29.0 | extracted layout | met |
+| Smallest light step down that raises off in slow mode, in magnitude, at 1 nA and 20 nA | 10 to 35 % | 32.2 % | ss_hot | 2.84 points | 18.0 to 32.2 | extracted layout | met |
+| slow raised and lowered while adapt is high at 1 nA, and neither output rises in the 100 ms after adapt falls | 0 or less | 0 | tt | 0 | 0 | extracted layout | met |
+| 100 Hz flicker of 5 % raises neither output for 300 ms after adapt falls at a trough or a peak, at 100 pA and 20 nA | 0 or less | 0 | tt | 0 | 0 | extracted layout | met |
+| 100 Hz flicker of 10 % raises neither output for 300 ms after adapt falls at a trough or a peak, at 100 pA and 20 nA | 0 or less | 2.00 | ff_cold | -2.00 | 0 to 2.00 | extracted layout | missed (stretch) |
+| Slow mode, 100 Hz flicker of 30 % raises neither output for 300 ms after adapt falls at a trough or a peak, at 100 pA and 20 nA | 0 or less | 0 | tt | 0 | 0 | extracted layout | met |
+| Slow mode, 100 Hz flicker of 60 % raises neither output for 300 ms after adapt falls at a trough or a peak, at 100 pA and 20 nA | 0 or less | 1.00 | ff_cold | -1.00 | 0 to 1.00 | extracted layout | missed (stretch) |
 
 From `signoff run signoff/golar.toml`.
 
-Goals of `signoff run signoff/golar.toml` (27 of 29 met):
+Goals of `signoff run signoff/golar.toml` (31 of 33 met):
 
 | Goal on the row | Target | Figure | Margin | Status |
 |---|---|---|---|---|
@@ -235,31 +235,47 @@ Goals of `signoff run signoff/golar.toml` (27 of 29 met):
 | Small-signal -3 dB bandwidth at 100 pA, mismatch | 600 Hz or more | 770 Hz | 170 Hz | pass |
 | Small-signal -3 dB bandwidth at 100 pA, mismatch at ss_hot | 600 Hz or more | 902 Hz | 302 Hz | pass |
 | Small-signal -3 dB bandwidth at 100 pA, mismatch at ss_cold | 600 Hz or more | 768 Hz | 168 Hz | pass |
-| Overshoot on a +20 % step at 100 pA | 20 % or less | 15.0 % | 4.96 points | pass |
-| Overshoot on a -20 % step at 100 pA | 20 % or less | 16.2 % | 3.76 points | pass |
+| Overshoot on a +20 % step at 100 pA | 20 % or less | 15.0 % | 4.95 points | pass |
+| Overshoot on a -20 % step at 100 pA | 20 % or less | 16.2 % | 3.84 points | pass |
 | Overshoot on a +20 % step at 20 nA | 20 % or less | 0.161 % | 19.8 points | pass |
-| Overshoot on a -20 % step at 20 nA | 20 % or less | 0.000348 % | 20.0 points | pass |
-| Overshoot on a +20 % step at 100 pA, mismatch | 20 % or less | 13.4 % | 6.61 points | pass |
-| Overshoot on a -20 % step at 100 pA, mismatch | 20 % or less | 14.3 % | 5.71 points | pass |
-| Overshoot on a -20 % step at 100 pA, mismatch at ff_cold | 20 % or less | 16.3 % | 3.69 points | pass |
-| Model overshoot on a +20 % step at 20 pA | 20 % or less | 12.6 % | 7.44 points | pass |
-| Model overshoot on a -20 % step at 20 pA | 20 % or less | 12.9 % | 7.08 points | pass |
+| Overshoot on a -20 % step at 20 nA | 20 % or less | 0 % | 20.0 points | pass |
+| Overshoot on a +20 % step at 100 pA, mismatch | 20 % or less | 13.4 % | 6.60 points | pass |
+| Overshoot on a -20 % step at 100 pA, mismatch | 20 % or less | 14.2 % | 5.76 points | pass |
+| Overshoot on a -20 % step at 100 pA, mismatch at ff_cold | 20 % or less | 16.2 % | 3.77 points | pass |
+| Model overshoot on a +20 % step at 20 pA | 20 % or less | 12.2 % | 7.75 points | pass |
+| Model overshoot on a -20 % step at 20 pA | 20 % or less | 12.6 % | 7.38 points | pass |
 | RMS contrast noise, 1 Hz to 10 kHz, at 100 pA | 0.9 % or less | 0.755 % | 0.145 points | pass |
 | Adapted output distance from either rail, 20 pA to 20 nA | 250 mV or more | 287 mV | 36.6 mV | pass |
 | Supply current with the bench bias, typical | 100 nA or less | 60.2 nA | 39.8 nA | pass |
-| -40 % light step at 1 nA, share of the transient left after 50 ms | 70 % or more | 77.2 % | 7.22 points | pass |
-| Smallest light step that raises on, at 1 nA and 20 nA | 14 % or more | 19.1 % | 5.06 points | pass |
-| Smallest light step that raises on, at 1 nA and 20 nA | 28 % or less | 19.1 % | 8.94 points | pass |
-| Smallest light step down that raises off, in magnitude, at 1 nA and 20 nA | 14 % or more | 19.1 % | 5.06 points | pass |
-| Smallest light step down that raises off, in magnitude, at 1 nA and 20 nA | 28 % or less | 19.1 % | 8.94 points | pass |
-| Smallest light step that raises on, at 1 nA and 20 nA, mismatch | 14 % or more | 16.6 % | 2.60 points | pass |
-| Smallest light step that raises on, at 1 nA and 20 nA, mismatch | 28 % or less | 16.6 % | 11.4 points | pass |
-| Smallest light step down that raises off, in magnitude, at 1 nA and 20 nA, mismatch | 14 % or more | 18.0 % | 4.01 points | pass |
-| Smallest light step down that raises off, in magnitude, at 1 nA and 20 nA, mismatch | 28 % or less | 18.0 % | 9.99 points | pass |
-| Smallest light step that raises on in slow mode, at 1 nA and 20 nA | 14 % or more | 28.9 % | 14.9 points | pass |
-| Smallest light step that raises on in slow mode, at 1 nA and 20 nA | 28 % or less | 28.9 % | -0.906 points | fail |
-| Smallest light step down that raises off in slow mode, in magnitude, at 1 nA and 20 nA | 14 % or more | 31.7 % | 17.7 points | pass |
-| Smallest light step down that raises off in slow mode, in magnitude, at 1 nA and 20 nA | 28 % or less | 31.7 % | -3.72 points | fail |
+| -40 % light step at 1 nA, share of the transient left after 50 ms | 70 % or more | 77.2 % | 7.23 points | pass |
+| Smallest light step that raises on, at 1 nA and 20 nA | 14 % or more | 19.0 % | 4.98 points | pass |
+| Smallest light step that raises on, at 1 nA and 20 nA | 28 % or less | 19.0 % | 9.02 points | pass |
+| Smallest light step down that raises off, in magnitude, at 1 nA and 20 nA | 14 % or more | 18.9 % | 4.89 points | pass |
+| Smallest light step down that raises off, in magnitude, at 1 nA and 20 nA | 28 % or less | 18.9 % | 9.11 points | pass |
+| Smallest light step that raises on, at 1 nA and 20 nA, mismatch | 14 % or more | 18.0 % | 4.01 points | pass |
+| Smallest light step that raises on, at 1 nA and 20 nA, mismatch | 28 % or less | 18.0 % | 9.99 points | pass |
+| Smallest light step down that raises off, in magnitude, at 1 nA and 20 nA, mismatch | 14 % or more | 18.3 % | 4.27 points | pass |
+| Smallest light step down that raises off, in magnitude, at 1 nA and 20 nA, mismatch | 28 % or less | 18.3 % | 9.73 points | pass |
+| Threshold of on at 1 nA, sigma over mismatch at typical | 0.75 % or less | 0.579 % | 0.171 points | pass |
+| Threshold of on at 20 nA, sigma over mismatch at typical | 0.75 % or less | 0.543 % | 0.207 points | pass |
+| Threshold of off at 1 nA, sigma over mismatch at typical | 0.75 % or less | 0.349 % | 0.401 points | pass |
+| Threshold of off at 20 nA, sigma over mismatch at typical | 0.75 % or less | 0.333 % | 0.417 points | pass |
+| Smallest light step that raises on in slow mode, at 1 nA and 20 nA | 14 % or more | 29.0 % | 15.0 points | pass |
+| Smallest light step that raises on in slow mode, at 1 nA and 20 nA | 28 % or less | 29.0 % | -0.994 points | fail |
+| Smallest light step down that raises off in slow mode, in magnitude, at 1 nA and 20 nA | 14 % or more | 32.2 % | 18.2 points | pass |
+| Smallest light step down that raises off in slow mode, in magnitude, at 1 nA and 20 nA | 28 % or less | 32.2 % | -4.16 points | fail |
+
+| Row | Limit | Worst | Where | Margin | Range | Source | Status |
+|---|---|---|---|---|---|---|---|
+| Device and well area not covered by the vss plane on met5 | 0 um2 or less | 0 um2 | tt | 0 um2 | 0 | drawn layout, geometry | met |
+| Area on met5 that is not the vss plane | 0 um2 or less | 0 um2 | tt | 0 um2 | 0 | drawn layout, geometry | met |
+| Ports whose pin shape does not reach the prBoundary | 0 or less | 0 | tt | 0 | 0 | drawn layout, geometry | met |
+| ON trip point, out - ref, with ref at 0.45 V | 44 to 123 mV | 72.5 mV | ss_cold | 28.5 mV | 72.5 to 86.7 | extracted layout | met |
+| OFF trip point, ref - out, with ref at 0.45 V | 49 to 177 mV | 88.5 mV | ss_cold | 39.5 mV | 88.5 to 106 | extracted layout | met |
+| ON trip point, out - ref, with ref at 0.45 V, mismatch | 44 to 123 mV | 74.5 mV | tt sample 22 | 30.5 mV | 74.5 to 80.2 | extracted layout | met |
+| OFF trip point, ref - out, with ref at 0.45 V, mismatch | 49 to 177 mV | 91.8 mV | tt sample 21 | 42.8 mV | 91.8 to 98.5 | extracted layout | met |
+
+From `signoff run signoff/golar_comparators.toml`.
 
 | Row | Limit | Worst | Where | Margin | Range | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -269,6 +285,15 @@ Goals of `signoff run signoff/golar.toml` (27 of 29 met):
 | Ports whose pin shape does not reach the prBoundary | 0 or less | 0 | tt | 0 | 0 | drawn layout, geometry | met |
 
 From `signoff run signoff/golar_core.toml`.
+
+| Row | Limit | Worst | Where | Margin | Range | Source | Status |
+|---|---|---|---|---|---|---|---|
+| Set, blank and clear sequence of both latches from the set inputs and adapt, 1 pF on on and off | 0 or less | 0 | tt | 0 | 0 | extracted layout | met |
+| Device and well area not covered by the vss plane on met5 | 0 um2 or less | 0 um2 | tt | 0 um2 | 0 | drawn layout, geometry | met |
+| Area on met5 that is not the vss plane | 0 um2 or less | 0 um2 | tt | 0 um2 | 0 | drawn layout, geometry | met |
+| Ports whose pin shape does not reach the prBoundary | 0 or less | 0 | tt | 0 | 0 | drawn layout, geometry | met |
+
+From `signoff run signoff/golar_latches.toml`.
 <!-- end of results -->
 
 The -20 % overshoot rows, the mismatch rows on bandwidth and overshoot, and the model's bandwidth and 20 pA overshoot rows are the project's own. The specification's overshoot rows take the +20 % step, but Q rises as the light falls, so the falling step is the less damped one. Q at 100 pA also sits in a narrow window between the bandwidth and overshoot rows and is set by mirror ratios and capacitor units, so those rows run mismatch as well.
@@ -289,7 +314,7 @@ A threshold search that cannot start prints its bound (0, 5 or 50) instead of a 
 
 ### Model
 
-model/receptor.py writes the loop as Kirchhoff's current law at pd, vf and vo, with the phase-lead capacitor between vf and pd, the dark current at every level, the follower as one pole, and the noise of the light and dark currents, the feedback transistor and the amplifier. model/extract.py takes every parameter from open-loop runs of the extracted core at the corner and light level: two DC sweeps of the feedback transistor with pd held and vf forced, three .ac runs that drive one of pd, vf and vo with the other two held, and a .noise run with pd fed by a noiseless current. The model bench (`python3 -m model.bench`, a command bench of signoff/golar.toml) runs them at 100 pA and 20 pA with its own closed-loop .ac of the extracted core at 100 pA, without the detector. The model's bandwidth is 2.0 % to 3.5 % above the core's at the five corners. `make model-sweep` runs the model and the extracted core at ten levels from 20 pA to 20 nA at each corner, outside CI, into build/model/. On the core before the floating-well element and the slow leg, at all 50 levels bandwidth agreed within 4.2 %, gain within 3.8 %, overshoot within 0.5 points and contrast noise within 1.9 %, and the model read the gain about 3.3 % low at every level. The sweep has not been run again on the present core. The datasheet's Model section gives the equations, the parameters and what the model leaves out.
+model/receptor.py writes the loop as Kirchhoff's current law at pd, vf and vo, with the phase-lead capacitor between vf and pd, the dark current at every level, the follower as one pole, and the noise of the light and dark currents, the feedback transistor and the amplifier. model/extract.py takes every parameter from open-loop runs of the extracted core at the corner and light level: two DC sweeps of the feedback transistor with pd held and vf forced, three .ac runs that drive one of pd, vf and vo with the other two held, and a .noise run with pd fed by a noiseless current. The model bench (`python3 -m model.bench`, a command bench of signoff/golar.toml) runs them at 100 pA and 20 pA with its own closed-loop .ac of the extracted core at 100 pA, without the detector. The model's bandwidth is 0.05 % to 0.24 % above the core's at the five corners (last full run). `make model-sweep` runs the model and the extracted core at ten levels from 20 pA to 20 nA at each corner, outside CI, into build/model/. On the present core, at all 50 levels, gain agrees within 0.17 %, bandwidth within 0.29 %, overshoot within 0.3 points and contrast noise within 0.5 %. The model once read the gain 4 % low at every level, because it took C2 from the wrong direction of a coupling that is not reciprocal, and it now carries each device's transcapacitance (design notes, The model read the gain low). The datasheet's Model section gives the equations, the parameters and what the model leaves out.
 
 ### Crossings
 
@@ -322,14 +347,14 @@ Rows held at some corners only are not compared: function_tt, supply, events_tt.
 
 ## Running it
 
-The project needs ngspice, Magic, netgen and KLayout, the sky130A kit under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, and the sign-off command `signoff`, which is installed on the project's machines and is the project's sign-off. A configuration whose only failures are items listed in signoff/pending ends in SIGNOFF OPEN, and one with nothing failing ends in SIGNOFF PASS even when signoff/pending lists parts not built yet (such as detector_layout).
+The project needs ngspice, Magic, netgen and KLayout, the sky130A kit under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, and the sign-off command `signoff`, which is installed on the project's machines and is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. A configuration whose only failures are items listed in signoff/pending ends in SIGNOFF OPEN, which exits 0 but is not signed off, and a row of signoff/pending under which nothing fails is an error that must be removed.
 
 On a fresh machine, the first two commands need nothing run before them. Each installs the packages of requirements.txt (once, recorded in build/packages.stamp) and draws the core it reads.
 
 ```
 make channel     # every bench of signoff/golar.toml at the typical corner, figures printed
 make check       # the tests: measurement scripts, model, datasheet and crossing scripts, layout picture, netlists
-make layout      # draw the core in Magic into build/layout/golar_core.gds
+make layout      # draw the core, the comparators and the latches in Magic into build/layout/ (GDS and LEF)
 make signoff     # signoff run on every configuration in signoff/, as CI does, then each one's verdict
 make results     # the README's results table, from what make signoff left in build/signoff/
 make crossings   # every bench once at each crossing, outside CI, into doc/crossings.md and the README
@@ -337,28 +362,30 @@ make model-sweep # the model and the extracted core from 20 pA to 20 nA at each 
 make datasheet   # the datasheet's curves, its row table and the README's results, after make signoff and make model-sweep
 make datasheet-events # the events sequence at ss_hot and ff_cold into doc/golar_events.png (part of make datasheet)
 make datasheet-memory # out - ref after a +-40 % step in each mode at 0, 27 and 70 C into doc/golar_memory.png (likewise)
-make plot-layout # the layout picture, with $PYTHON_EXE (KLayout's Python module)
+make plot-layout # the layout pictures of the three blocks, with $PYTHON_EXE (KLayout's Python module)
 make characterise # flicker, ramp and adapt-pulse limits of each mode at each corner, outside CI, into doc/characterisation.md
 ```
 
-The last line of each configuration's `signoff run` is its verdict, and only SIGNOFF PASS is signed off. `make signoff` prints every configuration's verdict line at the end (for example `signoff/golar.toml: SIGNOFF PASS golar: ...`) and fails unless both are SIGNOFF PASS, so SIGNOFF OPEN, FAIL, ERROR or a run with no verdict line fails it although `signoff run` exits 0 on OPEN. The full output of each run is kept in build/logs/.
+The last line of each configuration's `signoff run` is its verdict, and only SIGNOFF PASS is signed off. `make signoff` prints every configuration's verdict line at the end (for example `signoff/golar.toml: SIGNOFF PASS golar: ...`) and fails unless every one is SIGNOFF PASS, so SIGNOFF OPEN, FAIL, ERROR or a run with no verdict line fails it although `signoff run` exits 0 on OPEN. The full output of each run is kept in build/logs/.
 
 The long targets print one line per finished run (bench, corner, ok or failed, seconds) and keep signoff's output in each run's folder. `make crossings` runs `CROSSING_WORKERS` runs at a time (4 by default) and `make model-sweep` runs `MODEL_WORKERS` corners at a time (3 by default), for example `make crossings CROSSING_WORKERS=2` on a shared machine. `make characterise` takes `CHARACTERISE_WORKERS` (3 by default), and `signoff run` itself takes `-j N` for the number of simulations at once, for example `signoff run signoff/golar.toml -j 3`.
 
-`.ci/run` installs the packages, runs `make check`, draws the core, runs `signoff run` on each configuration and prints signoff/pending.
+`.ci/run` installs the packages, runs `make check`, draws the three blocks, runs `signoff run` on each configuration and prints signoff/pending. It uses `$PYTHON_EXE` for KLayout's Python module, or python3 when that imports it, and stops with a message when neither does. Run make from the project's root (or with `make -C`), because the Makefile stops at once anywhere else.
 
-The run times below were measured on this project's 8-core machine. Those marked as measured here were taken with other jobs sharing it, and the rest come from the last full runs.
+The run times below were measured on this project's 8-core machine, some with other jobs sharing it.
 
 | Command | Time | Source |
 |---|---|---|
-| `make check` | about 50 s for the tests | measured here |
-| `make layout` | 3 s for golar_core in Magic | measured here |
-| `signoff run signoff/golar_core.toml` | 16 s with `-j 2` | measured here |
-| `signoff run signoff/golar.toml` | 438 s, 412 s of it in the spec check | the check times in report.json of the last run, on every core |
-| `.ci/run` | about 8 minutes | the last clean-clone run, on 8 cores |
-| `make datasheet-events`, `make datasheet-memory` | about 15 s and 2.5 minutes | measured here, one simulation at a time |
+| `make check` | about 50 s for the tests | a single run |
+| `make layout` | about 4 s for the three blocks in Magic | a single run |
+| `signoff run signoff/golar_core.toml` | 16 s with `-j 2` | a single run |
+| `signoff run signoff/golar.toml` | about 10.5 minutes, 578 s of it in the spec check and 32 s in the faults | the last clean-clone run, on 8 cores |
+| `signoff run signoff/golar_comparators.toml` | about 3.5 minutes (151 s spec, 38 s faults) | the last clean-clone run, on 8 cores |
+| `signoff run signoff/golar_latches.toml` | about 40 s | the last clean-clone run, on 8 cores |
+| `.ci/run` | 895 s, about 15 minutes | the last clean-clone run, on 8 cores with an empty HOME |
+| `make datasheet-events`, `make datasheet-memory` | about 15 s and 2.5 minutes | a single run, one simulation at a time |
 
-These grow once the comparators and latches are drawn, since every channel bench then takes their extracted netlists and each block adds a configuration of its own. By default `signoff run` uses every core. On a shared machine, `signoff run CONFIG -j N` runs at most N simulations at once, for example `signoff run signoff/golar.toml -j 2`, at the cost of a proportionally longer run.
+By default `signoff run` uses every core. On a shared machine, `signoff run CONFIG -j N` runs at most N simulations at once, for example `signoff run signoff/golar.toml -j 2`, at the cost of a proportionally longer run.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
@@ -378,16 +405,18 @@ The six planted faults are patches in tests/faults/. lead_cap_to_ground moves bo
 | benches/ | the ngspice testbenches of the channel and of the core alone, and the bench photodiode |
 | measure/ | the measurement scripts that benches run after ngspice (tail fit, -3 dB search, noise integral, Tian loop gain, start-up time, logic windows of the detector benches) |
 | model/ | the receptor model, its parameter runs on the extracted core, the model bench and the light sweep |
-| datasheet/ | the scripts that draw the datasheet's curves and fill its row table |
+| datasheet/ | the scripts that draw the datasheet's curves and fill its row and detector tables, and the configuration of the datasheet's own benches |
 | crossings/ | the crossing corners and the script that runs and judges them |
 | signoff/ | the four sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/, and planted faults in tests/faults/ |
-| doc/ | the datasheet and its curves, the design review table, the design notes, the crossing table and the layout picture |
+| doc/ | the datasheet and its curves, the design review table, the design notes, the crossing and characterisation tables and the layout pictures |
 
 ## Status
 
-The core is drawn under its light shield, with a prBoundary and pins, the reference follower, the adapt switch, the slow leg and the follower pair, and it is DRC clean and LVS matched. The change detector is built as schematics (golar_comparators and golar_latches) and joined to the core in golar_channel. On the extracted core with the schematic detector, the channel meets every row of the specification and the project's own rows at five corners, in the default mode and in slow mode, and every goal except the slow-mode threshold at 70 C. All five planted faults are caught. `signoff run` ends in SIGNOFF PASS on signoff/golar_core.toml and in SIGNOFF OPEN on signoff/golar.toml, whose only failures are the two slow-threshold goals listed in signoff/pending (28.9 % for on and 31.7 % for off at ss_hot and 1 nA, against 28 %). signoff/pending also holds detector_layout, because the comparators and latches are not drawn yet.
+The core, the comparators and the latches are each drawn under a light shield, with a prBoundary, pins at the boundary and a LEF abstract, and each is DRC clean and LVS matched. On the three extracted blocks the channel meets every row of the specification and the project's own rows at five corners, in the default mode and in slow mode, and every goal except the slow-mode threshold at 70 C. The comparators' threshold sigma over mismatch is 0.58 % (on) and 0.35 % (off) at 1 nA, under its 0.75 % goal. All six planted faults are caught.
+
+The verdict of each configuration is its last line. signoff/golar_core.toml, signoff/golar_comparators.toml and signoff/golar_latches.toml end in SIGNOFF PASS. signoff/golar.toml ends in SIGNOFF OPEN: every check passed except two goals, and both are listed in signoff/pending, which is what OPEN means (29.0 % for on and 32.2 % for off at ss_hot and 1 nA, against the 28 % goal, in the last clean-clone run). A configuration that ends in OPEN is not signed off, so the channel is not signed off until those goals are met.
 
 Two stretch rows are missed and printed: a 10 % flicker in the default mode and a 60 % flicker in slow mode raise an output at some corner, when adapt falls at a trough or a peak. Three releases that store the mean of the light were tried for the first and none met it (design notes, A release that stores the mean).
 
-`.ci/run` took about 8 minutes on 8 cores for the tests and both configurations on a clean clone with an empty HOME.
+`.ci/run` took 895 s on 8 cores for the tests and the four configurations on a clean clone with an empty HOME.
