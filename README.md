@@ -379,10 +379,10 @@ The run times below were measured on this project's 8-core machine, some with ot
 | `make check` | about 50 s for the tests | a single run |
 | `make layout` | about 4 s for the three blocks in Magic | a single run |
 | `signoff run signoff/golar_core.toml` | 16 s with `-j 2` | a single run |
-| `signoff run signoff/golar.toml` | about 10.5 minutes, 578 s of it in the spec check and 32 s in the faults | the last clean-clone run, on 8 cores |
-| `signoff run signoff/golar_comparators.toml` | about 3.5 minutes (151 s spec, 38 s faults) | the last clean-clone run, on 8 cores |
-| `signoff run signoff/golar_latches.toml` | about 40 s | the last clean-clone run, on 8 cores |
-| `.ci/run` | 895 s, about 15 minutes | the last clean-clone run, on 8 cores with an empty HOME |
+| `signoff run signoff/golar.toml` | about 13 minutes, 715 s of it in the spec check and 44 s in the faults | the last clean-clone run, on 8 cores |
+| `signoff run signoff/golar_comparators.toml` | about 4 minutes (186 s spec, 49 s faults) | the last clean-clone run, on 8 cores |
+| `signoff run signoff/golar_latches.toml` | about 1 minute | the last clean-clone run, on 8 cores |
+| `.ci/run` | 1121 s, about 19 minutes | the last clean-clone run, on 8 cores with an empty HOME |
 | `make datasheet-events`, `make datasheet-memory` | about 15 s and 2.5 minutes | a single run, one simulation at a time |
 
 By default `signoff run` uses every core. On a shared machine, `signoff run CONFIG -j N` runs at most N simulations at once, for example `signoff run signoff/golar.toml -j 2`, at the cost of a proportionally longer run.
@@ -419,4 +419,4 @@ The verdict of each configuration is its last line. signoff/golar_core.toml, sig
 
 Two stretch rows are missed and printed: a 10 % flicker in the default mode and a 60 % flicker in slow mode raise an output at some corner, when adapt falls at a trough or a peak. Three releases that store the mean of the light were tried for the first and none met it (design notes, A release that stores the mean).
 
-`.ci/run` took 895 s on 8 cores for the tests and the four configurations on a clean clone with an empty HOME.
+`.ci/run` took 1121 s on 8 cores for the tests and the four configurations on a clean clone with an empty HOME.
