@@ -50,16 +50,21 @@ class Characterised:
     netlist: str
 
 
+def read_input(path, missing_hint=""):
+    """The text of an input file, or a DatasheetError that names it."""
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: no such file{missing_hint}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"{path}: cannot read ({error})") from None
+
+
 # the channel's sign-off run
 
 def printed_figures(path, names):
     """The named figures that a deck printed once each as "name = value" in its log."""
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise DatasheetError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"{path}: cannot read ({error})") from None
+    text = read_input(path)
     found = {}
     for line in text.splitlines():
         match = PRINTED.match(line)
@@ -110,12 +115,7 @@ def thresholds(folder, figures, mode, corners):
 
 def read_characterisation(path):
     """The flicker and adapt pulse rows of each mode, and the configuration the table names."""
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise DatasheetError(f"{path}: no such file; run make characterise first") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"{path}: cannot read ({error})") from None
+    text = read_input(path, "; run make characterise first")
 
     config = GENERATED_BY.search(text)
     if not config:

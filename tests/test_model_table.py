@@ -39,10 +39,7 @@ def test_the_table_gives_the_record_in_its_units(tmp_path):
 
 
 def test_c1_and_c2_are_not_swapped(tmp_path):
-    record = json.loads(CASE.read_text())
-    record["c1"], record["c2"] = 3.3e-12, 0.25e-12
-    run = tmp_path / "parameters.json"
-    run.write_text(json.dumps(record))
+    run = changed_record(tmp_path, c1=3.3e-12, c2=0.25e-12)
     doc = doc_with_markers(tmp_path)
     assert table.main(["--doc", str(doc), "--run", str(run)]) == 0
     text = doc.read_text()
@@ -57,13 +54,20 @@ def test_a_missing_record_fails(tmp_path):
     assert "old" in doc.read_text()
 
 
-def test_a_record_without_a_field_fails(tmp_path):
+def changed_record(tmp_path, drop=(), **changes):
+    """The case record with fields dropped or changed, written to tmp_path."""
     record = json.loads(CASE.read_text())
-    del record["cm_el"]
+    for name in drop:
+        del record[name]
+    record.update(changes)
     run = tmp_path / "parameters.json"
     run.write_text(json.dumps(record))
+    return run
+
+
+def test_a_record_without_a_field_fails(tmp_path):
     with pytest.raises(table.TableError, match="cm_el"):
-        table.read(run)
+        table.read(changed_record(tmp_path, drop=["cm_el"]))
 
 
 def test_a_garbled_record_fails(tmp_path):
@@ -74,12 +78,8 @@ def test_a_garbled_record_fails(tmp_path):
 
 
 def test_a_negative_capacitor_fails(tmp_path):
-    record = json.loads(CASE.read_text())
-    record["c2"] = -2e-13
-    run = tmp_path / "parameters.json"
-    run.write_text(json.dumps(record))
     with pytest.raises(table.TableError, match="c2"):
-        table.read(run)
+        table.read(changed_record(tmp_path, c2=-2e-13))
 
 
 def test_a_document_without_markers_fails(tmp_path):
