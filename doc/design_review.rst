@@ -167,3 +167,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Moderate
      - golar_comparators and golar_latches are drawn under a vss plane on met5, each with its own LEF view. signoff/golar.toml lists both with their layout keys, so every bench of the channel simulates them extracted. Each block also has a configuration of its own, signoff/golar_comparators.toml and signoff/golar_latches.toml, with DRC, LVS, LEF, the shield rows and one bench of the block alone.
      - Both block configurations pass. The comparators' trip bench, with ref at 0.45 V, reads ON at 72.6 to 86.7 mV and OFF at 88.6 to 106.5 mV over the corners, and 74.6 to 80.3 mV and 91.8 to 98.6 mV over 30 mismatch samples at tt. The planted fault off_reference_finger_on_out puts one finger of an OFF reference unit on out in the Magic script alone, and trip_off fails at every corner. The latches' sequence row (set, blank and clear from the set inputs and adapt) reads 0 wrong outputs at every corner.
+   * - The threshold is a share of light plus dark current, a 10 ms supply ramp ends the power-up pulse early, and a temperature change after adapt reads as light.
+     - Minor
+     - README and datasheet say so.
+     - Scratch runs only, no bench.

@@ -1,6 +1,6 @@
 # GOLAR
 
-GOLAR is one channel of a light-change detector for SKY130, built from 1.8 V devices and specified from 1.62 to 1.98 V and 0 to 70 C. A continuous-time adaptive logarithmic photoreceptor turns the current of an on-die n-well photodiode into a voltage that moves about 1 V for each decade of light on short time scales, while an expansive adaptive element pulls the operating point back on long ones. A change detector behind it raises the output on when the light rises by about 20 % and off when it falls by about as much, and holds that output until the adapt input is raised. The channel is a wake line for a microcontroller, which sleeps until on or off rises, reads which of the two it was, and raises adapt to re-arm the channel at the present light.
+GOLAR is one channel of a light-change detector for SKY130, built from 1.8 V devices and specified from 1.62 to 1.98 V and 0 to 70 C. A continuous-time adaptive logarithmic photoreceptor turns the current of an on-die n-well photodiode into a voltage that moves about 1 V for each decade of light on short time scales, while an expansive adaptive element pulls the operating point back on long ones. A change detector behind it raises the output on when the light rises by about 20 % of the photodiode current and off when it falls by about as much, and holds that output until the adapt input is raised. The channel is a wake line for a microcontroller, which sleeps until on or off rises, reads which of the two it was, and raises adapt to re-arm the channel at the present light.
 
 The receptor is the adaptive circuit of Delbruck's thesis (Investigations of Analog VLSI Visual Transduction and Motion Processing, chapter 2): a feedback transistor from the photodiode node, a cascoded inverting amplifier, and a MIM capacitive divider with the expansive element across its upper capacitor, which sets the gain. The detector needs no memory of its own. It compares the output with a copy of the receptor's adapted level, so the receptor's adaptation is what it remembers, and two comparators and two latches turn the difference into events.
 
@@ -52,12 +52,14 @@ Each comparator sets a latch, and the first event wins. For on, the set gate is 
 
 on and off are active high, swing rail to rail and stay high until adapt is raised. A microcontroller uses them as follows:
 
-1. After power-up, wait until the receptor has started (30 ms in the benches) and raise adapt once for 5 ms. The core holds its own adapt switch closed for the first 2.45 to 3.15 ms after the supply ramp, so the receptor is adapted by then, but the latches can come up in either state and this pulse clears them.
+1. After power-up, wait until the receptor has started (30 ms in the benches) and raise adapt once for 5 ms. After a supply ramp of 100 us the core holds its own adapt switch closed for the next 2.45 to 3.15 ms, so the receptor is adapted by then, but the latches can come up in either state and this pulse clears them. A slow ramp (10 ms) ends that pulse before the supply is up, and the receptor is then adapted only by this adapt pulse.
 2. Sleep with a wake on the rising edge of on or off.
 3. After waking, read on and off. on means the light rose and off means it fell. The other output stays low, because the first event blanks it.
 4. Raise adapt again. This clears both latches, holds them clear while adapt is high, and re-arms the channel at the present light.
 
-A change of about 20 % of the light in either direction fires. A change slower than the receptor's memory does not fire. The memory bench reads how much of a ±40 % step at 1 nA is left 50 ms after it, and it is at least 70 % at every corner in both directions (README results, memory rows). The element that forgets a change sits in a floating n-well, so a darkening is held about as long as a brightening, also at 70 C.
+A change of about 20 % of the photodiode current (light plus dark current) in either direction fires. The threshold rows hold at 1 nA and 20 nA. When hot, the dark current (about 180 pA at 70 C) dilutes the change of a dim light, so below 1 nA a larger step is needed, and at 20 pA a fall of light does not raise off.
+
+A change slower than the receptor's memory does not fire. The memory bench reads how much of a ±40 % step at 1 nA is left 50 ms after it, and it is at least 70 % at every corner in both directions (README results, memory rows). The element that forgets a change sits in a floating n-well, so a darkening is held about as long as a brightening, also at 70 C. adapt also stores the receptor's state at the present die temperature. A change of temperature after adapt moves out - ref as a change of light does, so a warming or cooling of a few kelvin that is quicker than the receptor's memory raises on or off with no change of light.
 
 ### Electrical interface
 
